@@ -1,0 +1,37 @@
+# Fieldtrim monitor comparator
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build test pytest signoff demo clean
+
+all: build
+
+include mk/logic.mk
+
+# BUILD
+build: cosim
+
+# TESTS
+pytest:
+	$(PYTHON) -m pytest -q tests/python
+
+signoff: build
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  $(SIGNOFF) run $$config | tee build/$$(basename $$config .toml)-signoff.txt; \
+	  result=$${PIPESTATUS[0]}; \
+	  echo "$$config: signoff run wall time $$(( $$(date +%s) - start )) s"; \
+	  [ $$result -eq 0 ] || status=$$result; \
+	done; exit $$status
+
+test: pytest signoff
+
+# DEMO
+demo: build
+	$(PYTHON) python/demo.py
+
+clean: logic-clean
+	rm -rf build

@@ -1,0 +1,64 @@
+Fieldtrim delay bench: 10 mV and one-step overdrive beyond each trip point, 20 fF
+.include $ROOT/circuit/ft_chain.spice
+.include $ROOT/benches/drivers.spice
+.include $ROOT/benches/chain_harness.spice
+
+.control
+set num_threads=1
+set rate = 200
+
+tran 0.5u 10u
+let x = v(vdda)[length(v(vdda)) - 1]
+set vsup = "$&x"
+let x = $vsup / 2
+set vhalf = "$&x"
+let x = v(tap)[length(v(tap)) - 1]
+set vtap = "$&x"
+
+* TRIP POINTS
+let lo = $vtap - 15m
+let hi = $vtap + 15m
+let t2 = 10u + 30m / $rate
+let t3 = 10u + 60m / $rate
+alter @vsense[pwl] = [ 0 $&lo 10u $&lo $&t2 $&hi $&t3 $&lo ]
+tran 0.2u $&t3 0 0.2u
+let vd = v(sense) - v(tap)
+meas tran up find vd when v(out)=$vhalf rise=1
+meas tran down find vd when v(out)=$vhalf fall=1
+let x = up
+set up = "$&x"
+let x = down
+set down = "$&x"
+let x = up - down
+set band = "$&x"
+
+* STEPS
+* The band is one trim step wide by design, so it sets the one-step overdrive.
+foreach kind 1 2
+  if $kind eq 1
+    set drive = 10e-3
+  else
+    set drive = $band
+  end
+  let lo = $vtap + $down - $drive
+  let hi = $vtap + $up + $drive
+  let x = (lo + hi) / 2
+  set mid = "$&x"
+  alter @vsense[pwl] = [ 0 $&lo 5u $&lo 5.001u $&hi 10u $&hi 10.001u $&lo ]
+  tran 1n 15u 0 10n
+  meas tran rise_delay trig v(sense) val=$mid rise=1 targ v(out) val=$vhalf rise=1
+  meas tran fall_delay trig v(sense) val=$mid fall=1 targ v(out) val=$vhalf fall=1
+  let worst = 1e9 * rise_delay
+  if fall_delay gt rise_delay
+    let worst = 1e9 * fall_delay
+  end
+  echo "step overdrive=$drive rise=$&rise_delay fall=$&fall_delay"
+  if $kind eq 2
+    echo "delay_step_ns = $&worst"
+  else
+    echo "delay_ns = $&worst"
+  end
+end
+quit
+.endc
+.end

@@ -1,0 +1,165 @@
+Fieldtrim trim bench: trip points against trim code, carries and kick
+.include $ROOT/circuit/ft_chain.spice
+.include $ROOT/benches/drivers.spice
+
+.include $ROOT/benches/chain_harness.spice
+
+.control
+set num_threads=1
+* Values that must outlive a plot are kept as control variables.
+set rate = 100
+set tsettle = 10e-6
+
+* supply
+tran 0.5u 10u
+let x = v(vdda)[length(v(vdda)) - 1]
+set vsup = "$&x"
+let x = $vsup / 2
+set vhalf = "$&x"
+
+foreach sel 0 15
+  let s = $sel
+  let b0 = (floor(s/1) - 2*floor(s/2)) * $vsup
+  let b1 = (floor(s/2) - 2*floor(s/4)) * $vsup
+  let b2 = (floor(s/4) - 2*floor(s/8)) * $vsup
+  let b3 = (floor(s/8) - 2*floor(s/16)) * $vsup
+  alter vs0 dc = $&b0
+  alter vs1 dc = $&b1
+  alter vs2 dc = $&b2
+  alter vs3 dc = $&b3
+  alter @vsense[pwl] = [ 0 0 1 0 ]
+  tran 0.5u 10u
+  let x = v(tap)[length(v(tap)) - 1]
+  set vtap = "$&x"
+  echo "tap sel=$sel v=$vtap"
+
+  set centre0 = 0
+  set centre1 = 0
+  set step = 0
+  set hyst = 0
+  foreach code 0 1 -1 2 -2 3 -3 4 -4 7 -7 8 -8 15 -15
+    let c = $code
+    let mag = abs(c)
+    let pos = c gt 0
+    let neg = c lt 0
+    let p0 = (floor(mag/1) - 2*floor(mag/2)) * pos * $vsup
+    let p1 = (floor(mag/2) - 2*floor(mag/4)) * pos * $vsup
+    let p2 = (floor(mag/4) - 2*floor(mag/8)) * pos * $vsup
+    let p3 = (floor(mag/8) - 2*floor(mag/16)) * pos * $vsup
+    let n0 = (floor(mag/1) - 2*floor(mag/2)) * neg * $vsup
+    let n1 = (floor(mag/2) - 2*floor(mag/4)) * neg * $vsup
+    let n2 = (floor(mag/4) - 2*floor(mag/8)) * neg * $vsup
+    let n3 = (floor(mag/8) - 2*floor(mag/16)) * neg * $vsup
+    alter @vtp0[pwl] = [ 0 $&p0 1 $&p0 ]
+    alter @vtp1[pwl] = [ 0 $&p1 1 $&p1 ]
+    alter @vtp2[pwl] = [ 0 $&p2 1 $&p2 ]
+    alter @vtp3[pwl] = [ 0 $&p3 1 $&p3 ]
+    alter @vtn0[pwl] = [ 0 $&n0 1 $&n0 ]
+    alter @vtn1[pwl] = [ 0 $&n1 1 $&n1 ]
+    alter @vtn2[pwl] = [ 0 $&n2 1 $&n2 ]
+    alter @vtn3[pwl] = [ 0 $&n3 1 $&n3 ]
+
+*   code 0 searches wide, later codes ramp around the line fitted so far
+    if mag eq 0
+      let span = 14m
+    else
+      let span = 3.5m + 0.08 * mag * $step + $hyst
+    end
+    let predicted = $centre0 + c * $step
+    let lo = $vtap + predicted - span
+    let hi = $vtap + predicted + span
+    let tramp = 2 * span / $rate
+    let t1 = $tsettle
+    let t2 = $tsettle + tramp
+    let t3 = $tsettle + 2 * tramp
+    alter @vsense[pwl] = [ 0 $&lo $&t1 $&lo $&t2 $&hi $&t3 $&lo ]
+    tran 0.2u $&t3 0 0.2u
+    let vd = v(sense) - v(tap)
+    meas tran up find vd when v(out)=$vhalf rise=1
+    meas tran down find vd when v(out)=$vhalf fall=1
+    echo "trip sel=$sel code=$code up=$&up down=$&down"
+    let centre = (up + down) / 2
+    let c = $code
+    let mag = abs(c)
+
+    if mag eq 0
+      set centre0 = "$&centre"
+      let x = up - down
+      set hyst = "$&x"
+    end
+    if c eq 1
+      set centre1 = "$&centre"
+    end
+    if c eq -1
+      let x = ($centre1 - centre) / 2
+      set step = "$&x"
+    end
+    if c eq 7
+      set centre7 = "$&centre"
+    end
+    if c eq 8
+      set centre8 = "$&centre"
+    end
+  end
+
+* KICK AT THE 7 TO 8 CARRY
+* The input is held inside the band of both codes, so only a kick can flip out.
+  if $sel eq 0
+    let tk = 10u + 8 * $step / $rate + 20u
+    let tend = tk + 30u
+    let tk2 = tk + 2n
+    let tpre = tk - 1u
+    let t2 = 10u + 5 * $step / $rate
+    let t3 = t2 + 2 * $step / $rate
+    set tk = "$&tk"
+    set tk2 = "$&tk2"
+    set tend = "$&tend"
+    set tpre = "$&tpre"
+    set t2 = "$&t2"
+    set t3 = "$&t3"
+
+*   out high at code 7, held at the centre of the code 8 band, then 7 to 8
+    alter @vtp0[pwl] = [ 0 $vsup $tk $vsup $tk2 0 ]
+    alter @vtp1[pwl] = [ 0 $vsup $tk $vsup $tk2 0 ]
+    alter @vtp2[pwl] = [ 0 $vsup $tk $vsup $tk2 0 ]
+    alter @vtp3[pwl] = [ 0 0 $tk 0 $tk2 $vsup ]
+    alter @vtn0[pwl] = [ 0 0 1 0 ]
+    alter @vtn1[pwl] = [ 0 0 1 0 ]
+    alter @vtn2[pwl] = [ 0 0 1 0 ]
+    alter @vtn3[pwl] = [ 0 0 1 0 ]
+    let lo = $vtap + $centre8 - 3 * $step
+    let hi = $vtap + $centre8 + 2 * $step
+    let hold = $vtap + $centre8
+    alter @vsense[pwl] = [ 0 $&lo 10u $&lo $t2 $&hi $t3 $&hold ]
+    tran 0.2u $tend 0 0.2u
+    meas tran before find v(out) at=$tpre
+    meas tran lowest min v(out) from=$tk to=$tend
+    if before gt $vhalf
+      let flips = lowest lt $vhalf
+      echo "kick case=carry7_high flips=$&flips"
+    else
+      echo "kick case=carry7_high flips=not_set_up"
+    end
+
+*   out low at code 8, held at the centre of the code 7 band, then 8 to 7
+    alter @vtp0[pwl] = [ 0 0 $tk 0 $tk2 $vsup ]
+    alter @vtp1[pwl] = [ 0 0 $tk 0 $tk2 $vsup ]
+    alter @vtp2[pwl] = [ 0 0 $tk 0 $tk2 $vsup ]
+    alter @vtp3[pwl] = [ 0 $vsup $tk $vsup $tk2 0 ]
+    let lo = $vtap + $centre7 - 3 * $step
+    let hold = $vtap + $centre7
+    alter @vsense[pwl] = [ 0 $&lo 10u $&lo $t2 $&hold ]
+    tran 0.2u $tend 0 0.2u
+    meas tran before find v(out) at=$tpre
+    meas tran highest max v(out) from=$tk to=$tend
+    if before lt $vhalf
+      let flips = highest gt $vhalf
+      echo "kick case=carry8_low flips=$&flips"
+    else
+      echo "kick case=carry8_low flips=not_set_up"
+    end
+  end
+end
+quit
+.endc
+.end

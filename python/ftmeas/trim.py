@@ -1,0 +1,98 @@
+"""Trim-bench figures from the trip points that benches/trim.sp prints."""
+import re
+import sys
+from pathlib import Path
+
+TRIP = re.compile(r"^trip sel=(\d+) code=(-?\d+) up=(\S+) down=(\S+)\s*$")
+KICK = re.compile(r"^kick case=(\w+) flips=(\S+)\s*$")
+CARRY_CODES = (0, 1, 2, 3, 4, 7, 8, 15)
+
+
+class TripError(ValueError):
+    pass
+
+
+def parse(lines):
+    trips = {}
+    kicks = {}
+    for number, line in enumerate(lines, 1):
+        text = line.strip()
+        if text.startswith("trip "):
+            match = TRIP.match(text)
+            if not match:
+                raise TripError(f"line {number}: cannot read trip record: {text!r}")
+            sel, code = int(match[1]), int(match[2])
+            try:
+                up, down = float(match[3]), float(match[4])
+            except ValueError:
+                raise TripError(f"line {number}: trip point is not a number: {text!r}")
+            if (sel, code) in trips:
+                raise TripError(f"line {number}: sel {sel} code {code} given twice")
+            trips[(sel, code)] = (up, down)
+        elif text.startswith("kick "):
+            match = KICK.match(text)
+            if not match:
+                raise TripError(f"line {number}: cannot read kick record: {text!r}")
+            try:
+                flips = int(float(match[2]))
+            except ValueError:
+                raise TripError(f"line {number}: kick count is not a number: {text!r}")
+            kicks[match[1]] = flips
+    return trips, kicks
+
+
+def figures(trips, kicks):
+    """Worst-case trim figures in mV over every sel; raises on a missing code."""
+    sels = sorted({sel for sel, _ in trips})
+    if not sels:
+        raise TripError("no trip records")
+    if not kicks:
+        raise TripError("no kick records")
+    codes = sorted({c for c in CARRY_CODES} | {-c for c in CARRY_CODES})
+    ranges_pos, ranges_neg, steps, hysteresis = [], [], [], []
+    for sel in sels:
+        missing = [c for c in codes if (sel, c) not in trips]
+        if missing:
+            raise TripError(f"sel {sel}: no trip point at codes {missing}")
+        centre = {c: 0.5 * (trips[(sel, c)][0] + trips[(sel, c)][1]) for c in codes}
+        ranges_pos.append(centre[15] - centre[0])
+        ranges_neg.append(centre[0] - centre[-15])
+        single = [centre[c + 1] - centre[c] for c in codes if c + 1 in centre]
+        steps.extend(single)
+        near_zero = 0.5 * (centre[1] - centre[-1])
+        if near_zero <= 0:
+            raise TripError(f"sel {sel}: trim moves the trip point the wrong way")
+        up, down = trips[(sel, 0)]
+        hysteresis.append((up - down) / near_zero)
+    worst_hysteresis = max(hysteresis, key=lambda h: abs(h - 1.0))
+    return {
+        "range_pos_mv": 1e3 * min(ranges_pos),
+        "range_neg_mv": 1e3 * min(ranges_neg),
+        "step_max_mv": 1e3 * max(steps),
+        "step_min_mv": 1e3 * min(steps),
+        "hysteresis_steps": worst_hysteresis,
+        "kick_flips": sum(kicks.values()),
+    }
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: trim.py RUN_LOG", file=sys.stderr)
+        return 2
+    path = Path(argv[1])
+    if not path.is_file():
+        print(f"trim.py: no file {path}", file=sys.stderr)
+        return 1
+    try:
+        trips, kicks = parse(path.read_text().splitlines())
+        result = figures(trips, kicks)
+    except TripError as error:
+        print(f"trim.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

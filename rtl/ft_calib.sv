@@ -1,0 +1,194 @@
+// Power-on offset calibration of the fieldtrim comparator.
+module ft_calib (
+  input  logic       clk,
+  input  logic       pd,        // active high, asynchronous reset
+  input  logic       cmp,       // comparator out, asynchronous to clk
+  output logic       cal,
+  output logic [3:0] trim_p,
+  output logic [3:0] trim_n,
+  output logic       done,
+  output logic [4:0] code       // applied trim code, two's complement
+);
+
+  // STATES
+  typedef enum logic [2:0] {
+    SETTLE    = 3'd0,
+    DECIDE    = 3'd1,
+    SCAN_OUT  = 3'd2,
+    SCAN_BACK = 3'd3,
+    LOAD      = 3'd4,
+    RELEASE   = 3'd5,
+    FINISHED  = 3'd6
+  } state_t;
+
+  localparam logic [3:0]        SETTLE_LAST = 4'd5;   // 6 cycles
+  localparam logic [3:0]        DECIDE_LAST = 4'd2;   // 3 cycles
+  localparam logic signed [5:0] SCAN_END    = 6'sd21;
+  localparam logic [4:0]        BACK_STEPS  = 5'd16;
+  localparam logic signed [6:0] CODE_MAX    = 7'sd15;
+
+  state_t             state;
+  logic [3:0]         timer;
+  logic [4:0]         steps;
+  logic signed [5:0]  counter;     // search counter, -18 to +18
+  logic signed [5:0]  first_edge;  // A
+  logic signed [5:0]  second_edge; // B
+  logic               first_level; // synchronised cmp at the first decision
+  logic               sync_meta;
+  logic               sync_out;
+
+  // DIRECTION
+  logic signed [5:0] direction;
+  assign direction = first_level ? 6'sd1 : -6'sd1;
+
+  // CLAMP TO THE ARRAY RANGE
+  function automatic logic signed [4:0] clamp(input logic signed [6:0] value);
+    if (value > CODE_MAX)
+      return 5'sd15;
+    else if (value < -CODE_MAX)
+      return -5'sd15;
+    else
+      return 5'(value);
+  endfunction
+
+  // ROUNDED MEAN
+  // The mean is rounded half away from zero on the magnitude, so both signs round alike.
+  logic signed [6:0] edge_sum;
+  logic [6:0]        sum_magnitude;
+  logic [6:0]        mean_magnitude;
+  logic signed [6:0] mean;
+  assign edge_sum = 7'(first_edge) + 7'(second_edge);
+  assign sum_magnitude = edge_sum[6] ? 7'(-edge_sum) : 7'(edge_sum);
+  assign mean_magnitude = (sum_magnitude + 7'd1) >> 1;
+  assign mean = edge_sum[6] ? -$signed(mean_magnitude) : $signed(mean_magnitude);
+
+  // NEXT STATE
+  state_t             state_next;
+  logic [3:0]         timer_next;
+  logic [4:0]         steps_next;
+  logic signed [5:0]  counter_next;
+  logic signed [5:0]  first_edge_next;
+  logic signed [5:0]  second_edge_next;
+  logic               first_level_next;
+  logic signed [4:0]  code_next;
+  logic               cal_next;
+  logic               done_next;
+
+  always_comb begin
+    state_next       = state;
+    timer_next       = timer;
+    steps_next       = steps;
+    counter_next     = counter;
+    first_edge_next  = first_edge;
+    second_edge_next = second_edge;
+    first_level_next = first_level;
+    code_next        = $signed(code);
+    cal_next         = cal;
+    done_next        = done;
+
+    case (state)
+      SETTLE: begin
+        timer_next = timer + 4'd1;
+        if (timer == SETTLE_LAST) begin
+          timer_next = '0;
+          state_next = DECIDE;
+        end
+      end
+
+      DECIDE: begin
+        timer_next = timer + 4'd1;
+        if (timer == DECIDE_LAST) begin
+          timer_next       = '0;
+          first_level_next = sync_out;
+          counter_next     = sync_out ? 6'sd1 : -6'sd1;
+          state_next       = SCAN_OUT;
+        end
+      end
+
+      SCAN_OUT: begin
+        if (sync_out != first_level) begin
+          first_edge_next = counter;
+          counter_next    = counter - direction;
+          steps_next      = 5'd1;
+          state_next      = SCAN_BACK;
+        end else if (counter == (first_level ? SCAN_END : -SCAN_END)) begin
+          // No flip over the whole range: end at 15 d without a scan back.
+          first_edge_next  = first_level ? 6'sd15 : -6'sd15;
+          second_edge_next = first_level ? 6'sd15 : -6'sd15;
+          state_next       = LOAD;
+        end else begin
+          counter_next = counter + direction;
+        end
+      end
+
+      SCAN_BACK: begin
+        if (sync_out == first_level || steps == BACK_STEPS) begin
+          second_edge_next = counter;
+          state_next       = LOAD;
+        end else begin
+          counter_next = counter - direction;
+          steps_next   = steps + 5'd1;
+        end
+      end
+
+      LOAD: begin
+        code_next  = clamp(mean);
+        cal_next   = 1'b0;
+        state_next = RELEASE;
+      end
+
+      // One full period passes between the trim load and done, so out is valid before done rises.
+      RELEASE: begin
+        done_next  = 1'b1;
+        state_next = FINISHED;
+      end
+
+      default: ;
+    endcase
+
+    if (state_next == SCAN_OUT || state_next == SCAN_BACK)
+      code_next = clamp(7'(counter_next));
+  end
+
+  // CLOCK GATE
+  // Every register holds once done is high. The gate is this enable rather than a latch,
+  // so synthesis and the flow see plain flops.
+  logic run;
+  assign run = ~done;
+
+  // REGISTERS
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
+      sync_meta   <= 1'b0;
+      sync_out    <= 1'b0;
+      state       <= SETTLE;
+      timer       <= '0;
+      steps       <= '0;
+      counter     <= '0;
+      first_edge  <= '0;
+      second_edge <= '0;
+      first_level <= 1'b0;
+      code        <= '0;
+      trim_p      <= '0;
+      trim_n      <= '0;
+      cal         <= 1'b1;
+      done        <= 1'b0;
+    end else if (run) begin
+      sync_meta   <= cmp;
+      sync_out    <= sync_meta;
+      state       <= state_next;
+      timer       <= timer_next;
+      steps       <= steps_next;
+      counter     <= counter_next;
+      first_edge  <= first_edge_next;
+      second_edge <= second_edge_next;
+      first_level <= first_level_next;
+      code        <= code_next;
+      trim_p      <= code_next > 0 ? 4'(code_next) : 4'd0;
+      trim_n      <= code_next < 0 ? 4'(-code_next) : 4'd0;
+      cal         <= cal_next;
+      done        <= done_next;
+    end
+  end
+
+endmodule

@@ -1,0 +1,123 @@
+// Self-checking sweep of the calibration logic around the comparator model.
+`timescale 1ns/1ps
+module ft_calib_tb;
+
+  logic       clk = 1'b0;
+  logic       pd = 1'b1;
+  logic       cmp;
+  logic       cal;
+  logic       done;
+  logic [3:0] trim_p;
+  logic [3:0] trim_n;
+  logic [4:0] code;
+
+  ft_calib dut (
+    .clk(clk), .pd(pd), .cmp(cmp), .cal(cal), .trim_p(trim_p), .trim_n(trim_n),
+    .done(done), .code(code)
+  );
+
+  logic signed [4:0] applied;
+  assign applied = $signed({1'b0, trim_p}) - $signed({1'b0, trim_n});
+
+  comparator_model model (.code(applied), .out(cmp));
+
+  always #500 clk = ~clk;
+
+  // CASE
+  integer failures = 0;
+  integer cases = 0;
+  integer log;
+  integer longest = 0;
+
+  task automatic run_case(input integer offset, input integer hysteresis, input integer lag,
+                          input bit law);
+    realtime released;
+    integer  trim;
+    integer  error;
+    integer  cycles;
+    integer  edge_sum;
+    integer  expected;
+    bit      fail;
+    bit      rule_fail;
+
+    pd = 1'b1;
+    model.start(offset, hysteresis, lag, law, cases % 2);
+
+    // Release pd at a phase that walks across the clock period from case to case.
+    #(2000.25 + (cases * 377) % 1000);
+    pd = 1'b0;
+    released = $realtime;
+    while (done !== 1'b1 && $realtime - released < 60000.0)
+      #100;
+    cycles = ($realtime - released) / 1000.0;
+    if (cycles > longest)
+      longest = cycles;
+
+    trim = applied;
+    error = 10 * trim - offset;
+    if (error < 0)
+      error = -error;
+
+    if (offset > 150)
+      fail = trim != 15;
+    else if (offset < -150)
+      fail = trim != -15;
+    else
+      fail = error > 7;
+    if (done !== 1'b1 || cal !== 1'b0 || $signed(code) != applied)
+      fail = 1'b1;
+    if (trim_p != 0 && trim_n != 0)
+      fail = 1'b1;
+
+    // Finish rule on the edges the logic found, rounded half away from zero and clamped.
+    edge_sum = $signed(dut.first_edge) + $signed(dut.second_edge);
+    expected = edge_sum < 0 ? -((1 - edge_sum) / 2) : (edge_sum + 1) / 2;
+    if (expected > 15)
+      expected = 15;
+    if (expected < -15)
+      expected = -15;
+    rule_fail = trim != expected;
+
+    if (fail || rule_fail) begin
+      failures = failures + 1;
+      $fdisplay(log, "FAIL %s offset %0.1f hysteresis %0.1f lag %0d trim %0d done %b cal %b%s",
+                law ? "delay_law" : "fixed_lag", offset / 10.0, hysteresis / 10.0, lag,
+                trim, done, cal, rule_fail ? " rule" : "");
+    end
+    cases = cases + 1;
+  endtask
+
+  // SWEEPS
+  integer offset;
+  integer hysteresis;
+  integer lag;
+  string  log_name;
+
+  initial begin
+    if (!$value$plusargs("log=%s", log_name))
+      log_name = "logic_bench.log";
+    log = $fopen(log_name, "w");
+    if (log == 0) begin
+      $display("cannot open %s", log_name);
+      $fatal(1);
+    end
+
+    for (hysteresis = 5; hysteresis <= 15; hysteresis = hysteresis + 5)
+      for (lag = 0; lag <= 3; lag = lag + 1)
+        for (offset = -170; offset <= 170; offset = offset + 1)
+          run_case(offset, hysteresis, lag, 1'b0);
+
+    for (hysteresis = 5; hysteresis <= 15; hysteresis = hysteresis + 5)
+      for (offset = -170; offset <= 170; offset = offset + 1)
+        run_case(offset, hysteresis, 0, 1'b1);
+
+    $fdisplay(log, "cases = %0d", cases);
+    $fdisplay(log, "longest calibration = %0d cycles", longest);
+    $fdisplay(log, "failures = %0d", failures);
+    $fclose(log);
+    $display("cases = %0d", cases);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -31,7 +31,7 @@ Cload out 0 20f
 
 .control
 set num_threads=1
-save v(out) v(vdda) v(xdut.sense) v(xdut.xchain.tap) v(ipd)
+save v(out) v(vdda) v(xdut.sense) v(xdut.tap) v(ipd)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(done)
 
 * SENSE RESISTANCE AND TAP
@@ -39,7 +39,7 @@ save v(out) v(vdda) v(xdut.sense) v(xdut.xchain.tap) v(ipd)
 tran 50n 40u 0 0.2u
 let x = v(vdda)[0] / 2
 set vhalf = "$&x"
-meas tran vtap find v(xdut.xchain.tap) at=38u
+meas tran vtap find v(xdut.tap) at=38u
 meas tran vsense find v(xdut.sense) at=38u
 let rsense = vsense / 22.4u
 let lo = (vtap - 10m) / rsense
@@ -51,7 +51,7 @@ reset
 
 * CALIBRATION AND RAMPS
 tran 50n 2.1m 0 0.5u
-let vd = v(xdut.sense) - v(xdut.xchain.tap)
+let vd = v(xdut.sense) - v(xdut.tap)
 meas tran up find vd when v(out)=$vhalf rise=1 td=90u
 meas tran down find vd when v(out)=$vhalf fall=1 td=90u
 meas tran tdone when v(done)=$vhalf rise=1

@@ -29,10 +29,11 @@ Cload out 0 20f
 
 .control
 set num_threads=1
-save v(out) v(done) v(vdda) v(vddd) i(vdda) i(vddd) v(ibias) v(xdut.sense) v(xdut.xchain.tap)
+save v(out) v(done) v(vdda) v(vddd) i(vdda) i(vddd) v(ibias) v(xdut.sense) v(xdut.tap)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_in)
 tran 20n 180u 0 50n
 let vhalf = v(vdda)[0] / 2
+wrdata wake_waves.txt v(out) v(done) v(cal_in) v(code0) v(code1) v(code2) v(code3) v(code4)
 
 * POWER-DOWN CURRENT
 meas tran ipd_avg avg i(vdda) from=12u to=19u

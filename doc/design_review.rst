@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut, by readers who had only the
+specification and the plan. Each finding below was worked by hand on a concrete case. The
+table keeps the failing case, the fix, and the test or run of this project that covers it.
+Rows are the sign-off rows of ``signoff/fieldtrim.toml`` and the specification's limits.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The scan back stopped at code 0 and the scan out held at 15, so the synchroniser lag was
+       cancelled on one side only. Zero offset, hysteresis 0.3 code and lag 2 gave trim 2, a
+       residual of 3.3 mV at slow_cold.
+     - blocker
+     - A signed search counter that runs through zero and past 15 while the applied code stays
+       clamped. The first cut widened it from 18 to 21, because the logic bench showed range
+       loss at codes 12 to 15 with a comparator lag of 2 to 3 cycles on top of the synchroniser.
+     - Logic bench (``logic_bench``), sweep over offsets -17 to +17 codes in tenths, lags 0 to 3
+       cycles and hysteresis 0.5 to 1.5 codes; rows ``residual_offset`` and ``inject_plus8``,
+       ``inject_minus8``.
+   * - 2
+     - The trim law was written inverted, and a shared-tail trim cannot give the range at
+       -40 C with a small enough step at 95 C (range 17.1 mV instead of 22.6 mV at slow_cold).
+     - blocker
+     - Linear trim. Each trim transistor has its own steered unit current, so the step is
+       I_u / gm and the range is 15 steps.
+     - Trim bench at every corner (``trim_range_plus``, ``trim_range_minus``, ``trim_step``) and
+       the project rows ``step_cold`` (at least 1.40 mV at -40 C) and ``step_hot`` (at most
+       2.1 mV at 95 C). The crossing runs are not built yet and are listed as pending.
+   * - 3
+     - Rounding the mean of two integer codes resolves one step, not half, when the hysteresis is
+       near an even number of steps. At fast_hot with a 2.3 mV step about 30% of draws missed
+       1.5 mV.
+     - blocker
+     - Hysteresis of one step. The first cut makes it with one extra unit current of the trim
+       array that the output steers onto the inn side (see the second review, case 1), so the
+       band equals one step by construction.
+     - Project rows ``hysteresis`` (trim bench, every corner, 0.8 to 1.2 steps) and
+       ``hysteresis_mismatch`` (offset bench, 30 draws); rows ``residual_offset``. The recorded
+       sweep of injected offset across two steps is not built yet and is listed as pending.
+   * - 4
+     - A trim switch in the drain dumps about 4 fC into a decision node when the 8-unit group
+       turns on, an 80 mV kick that flips the latch early.
+     - major
+     - Each unit current is steered between its trim transistor and vss and is never switched
+       off. No switch sits on a drain.
+     - Project row ``kick`` (trim bench ``kick_flips``). The code steps across the 7 to 8 carry
+       in both directions with the input held inside the band.
+   * - 5
+     - Small trim units made the carry steps the largest and could make the trim non-monotonic
+       (sigma 3.6 to 5.8 mV for units of 0.15 to 0.4 um2).
+     - major
+     - The step is set by the unit current sources, long devices of at least 10 um2 each.
+     - Trim bench trip points at every carry (codes 0, +-1, +-2, +-3, +-4, +-7, +-8, +-15) with
+       ``step_max_mv`` and ``step_min_mv``. Mismatch samples in the crossing runs are not built
+       yet and are listed as pending.
+   * - 6
+     - Fast and cold gives the smallest overdrive and so the smallest range, and no CI corner
+       runs there.
+     - minor
+     - Size the step at ff and -40 C too.
+     - Crossing run at ff, -40 C (``make crossings``), not built yet and listed as pending.
+   * - 7
+     - The CI time could not be checked from the plan.
+     - minor
+     - A budget for each run.
+     - The wall time of ``signoff run`` is printed by ``make test`` and given with the results
+       table in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - One step of hysteresis from the cross-coupled loads needs a ratio of 1.02, and load
+       mismatch of about 2.8% in each ratio swamps it, so the band sigma is about one step.
+     - major
+     - Fixed. The cross-coupled ratio is well below one, so the loads only add gain. The band is
+       made by one extra unit current of the trim array, placed like a trim_n unit and enabled
+       while ``out`` is high.
+     - Project rows ``hysteresis`` (every corner) and ``hysteresis_mismatch`` (30 draws at
+       typical).
+   * - 2
+     - The first code past a trip point has between 0 and 1 step of overdrive, so with a
+       decision delay that grows as the overdrive shrinks one scan can lag a cycle more than the
+       other. Balance 5.1 codes gives trim 6 instead of 5.
+     - major
+     - Still open. The logic bench now has a comparator whose delay follows the overdrive (0.7 us
+       at one step, 1.1 us at 0.4 step). With that law 62 cases fail, and they stay counted.
+       The transistor comparator decides at one step of overdrive in about 0.1 us.
+     - Logic bench (``logic_bench``, listed as pending); project row ``decision_step`` (delay at
+       one step of overdrive, every corner).
+   * - 3
+     - ``done`` rose with the fall of ``cal``, so ``out`` still held the calibration result for
+       up to one decision after ``done``.
+     - major
+     - Fixed. The trim code is loaded and ``cal`` dropped in one cycle, and ``done`` rises one
+       full clock period later, with the clock gate.
+     - Wake bench: ``alarm_ok`` needs ``out`` correct at the rising edge of ``done`` and after it
+       (rows ``function_typical`` and ``function``).
+   * - 4
+     - The step follows 1/gm and grows about 1.47 times from -40 C to 95 C, while an offset from
+       threshold mismatch does not. A part with 4 mV of offset trimmed at -40 C drifts to
+       2.2 mV of residual at 95 C.
+     - major
+     - Still open. A unit current that tracks the pair's gm (for example from a replica pair
+       unbalanced by a string voltage) would hold the step flat.
+     - A run that calibrates at -40 C and measures that code at 95 C is not built yet and is
+       listed as pending.

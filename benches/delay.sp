@@ -33,12 +33,19 @@ let x = up - down
 set band = "$&x"
 
 * STEPS
-* The band is one trim step wide by design, so it sets the one-step overdrive.
-foreach kind 1 2
+* The delay counts from the bench source, because the kick of a decision can move sense itself.
+* The band is one trim step wide by design, so it sets the one-step overdrive. The smallest
+* step, 0.03 of the band, bounds the decision delay law used by the logic bench.
+foreach kind 1 2 3
   if $kind eq 1
     set drive = 10e-3
-  else
+  end
+  if $kind eq 2
     set drive = $band
+  end
+  if $kind eq 3
+    let x = 0.03 * $band
+    set drive = "$&x"
   end
   let lo = $vtap + $down - $drive
   let hi = $vtap + $up + $drive
@@ -46,17 +53,29 @@ foreach kind 1 2
   set mid = "$&x"
   alter @vsense[pwl] = [ 0 $&lo 5u $&lo 5.001u $&hi 10u $&hi 10.001u $&lo ]
   tran 1n 15u 0 10n
-  meas tran rise_delay trig v(sense) val=$mid rise=1 targ v(out) val=$vhalf rise=1
-  meas tran fall_delay trig v(sense) val=$mid fall=1 targ v(out) val=$vhalf fall=1
+  meas tran rise_delay trig v(sense_src) val=$mid rise=1 targ v(out) val=$vhalf rise=1 td=4u
+  meas tran fall_delay trig v(sense_src) val=$mid fall=1 targ v(out) val=$vhalf fall=1 td=9u
+  meas tran before_rise find v(out) at=4.9u
+  meas tran before_fall find v(out) at=9.9u
+  meas tran after_fall find v(out) at=14.9u
+  let settled = (before_rise lt $vhalf) and (before_fall gt $vhalf) and (after_fall lt $vhalf)
   let worst = 1e9 * rise_delay
   if fall_delay gt rise_delay
     let worst = 1e9 * fall_delay
   end
-  echo "step overdrive=$drive rise=$&rise_delay fall=$&fall_delay"
+  echo "step overdrive=$drive rise=$&rise_delay fall=$&fall_delay settled=$&settled"
+* A step whose output is not where it belongs before the next edge counts as never decided.
+  if settled eq 0
+    let worst = 1e12
+  end
+  if $kind eq 1
+    echo "delay_ns = $&worst"
+  end
   if $kind eq 2
     echo "delay_step_ns = $&worst"
-  else
-    echo "delay_ns = $&worst"
+  end
+  if $kind eq 3
+    echo "delay_small_ns = $&worst"
   end
 end
 quit

@@ -9,7 +9,7 @@ module comparator_model (
   integer offset_tenths;      // balance code in tenths of a code
   integer hysteresis_tenths;  // band width in tenths of a code
   integer lag_cycles;         // fixed decision delay in clock periods
-  bit     delay_law;          // delay from the overdrive instead of the fixed lag
+  integer delay_law;          // 0 fixed lag, 1 review law, 2 transistor law
   real    due;
   bit     pending;
 
@@ -17,7 +17,7 @@ module comparator_model (
   localparam real PERIOD_NS = 1000.0;
 
   task automatic start(input integer offset, input integer hysteresis, input integer lag,
-                       input bit law, input bit level);
+                       input integer law, input bit level);
     offset_tenths = offset;
     hysteresis_tenths = hysteresis;
     lag_cycles = lag;
@@ -31,14 +31,18 @@ module comparator_model (
   endtask
 
   // DELAY
-  // A regenerative decision slows with the log of the overdrive: 0.7 us at one step,
-  // 0.92 us at 0.6 step and 1.1 us at 0.4 step. The overdrive is floored at 0.01 step.
+  // A regenerative decision slows with the log of the overdrive. The review law takes
+  // 0.7 us at one step, 0.92 us at 0.6 step and 1.1 us at 0.4 step. The transistor law has
+  // twice the slope that the delay bench measured at slow_cold (65 ns at one step, 240 ns at
+  // 0.03 step). The overdrive is floored at 0.01 step.
   function automatic real decision_delay(input real overdrive);
     real limited;
-    if (!delay_law)
-      return FIXED_DELAY_NS + PERIOD_NS * lag_cycles;
     limited = overdrive < 0.01 ? 0.01 : overdrive;
-    return 700.0 - 436.6 * $ln(limited);
+    case (delay_law)
+      1:       return 700.0 - 436.6 * $ln(limited);
+      2:       return 100.0 - 100.0 * $ln(limited);
+      default: return FIXED_DELAY_NS + PERIOD_NS * lag_cycles;
+    endcase
   endfunction
 
   // DECISION

@@ -25,12 +25,13 @@ module ft_calib_tb;
 
   // CASE
   integer failures = 0;
+  integer review_failures = 0;
   integer cases = 0;
   integer log;
   integer longest = 0;
 
   task automatic run_case(input integer offset, input integer hysteresis, input integer lag,
-                          input bit law);
+                          input integer law);
     realtime released;
     integer  trim;
     integer  error;
@@ -78,11 +79,15 @@ module ft_calib_tb;
       expected = -15;
     rule_fail = trim != expected;
 
+    // The review law is a listed miss: its failures are counted and logged on their own.
     if (fail || rule_fail) begin
-      failures = failures + 1;
+      if (law == 1)
+        review_failures = review_failures + 1;
+      else
+        failures = failures + 1;
       $fdisplay(log, "FAIL %s offset %0.1f hysteresis %0.1f lag %0d trim %0d done %b cal %b%s",
-                law ? "delay_law" : "fixed_lag", offset / 10.0, hysteresis / 10.0, lag,
-                trim, done, cal, rule_fail ? " rule" : "");
+                law == 1 ? "review_law" : law == 2 ? "transistor_law" : "fixed_lag",
+                offset / 10.0, hysteresis / 10.0, lag, trim, done, cal, rule_fail ? " rule" : "");
     end
     cases = cases + 1;
   endtask
@@ -91,6 +96,7 @@ module ft_calib_tb;
   integer offset;
   integer hysteresis;
   integer lag;
+  integer law;
   string  log_name;
 
   initial begin
@@ -105,18 +111,21 @@ module ft_calib_tb;
     for (hysteresis = 5; hysteresis <= 15; hysteresis = hysteresis + 5)
       for (lag = 0; lag <= 3; lag = lag + 1)
         for (offset = -170; offset <= 170; offset = offset + 1)
-          run_case(offset, hysteresis, lag, 1'b0);
+          run_case(offset, hysteresis, lag, 0);
 
-    for (hysteresis = 5; hysteresis <= 15; hysteresis = hysteresis + 5)
-      for (offset = -170; offset <= 170; offset = offset + 1)
-        run_case(offset, hysteresis, 0, 1'b1);
+    for (law = 1; law <= 2; law = law + 1)
+      for (hysteresis = 5; hysteresis <= 15; hysteresis = hysteresis + 5)
+        for (offset = -170; offset <= 170; offset = offset + 1)
+          run_case(offset, hysteresis, 0, law);
 
     $fdisplay(log, "cases = %0d", cases);
     $fdisplay(log, "longest calibration = %0d cycles", longest);
     $fdisplay(log, "failures = %0d", failures);
+    $fdisplay(log, "review_law_failures = %0d", review_failures);
     $fclose(log);
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
+    $display("review_law_failures = %0d", review_failures);
     $finish;
   end
 

@@ -4,6 +4,8 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 Iref vddd ibias 2u
 Rref vddd ibias 20meg
+* The reference source and its pin bring about 1 pF, which also keeps the ideal current source off a bare node.
+Cref ibias 0 1p
 
 * STATIC CONTROLS
 Vpd pd_src 0 0

@@ -20,6 +20,8 @@ Xsel vddd 0 sel_lo_in sel_lo_in sel_lo_in sel_hi_in sel0 sel1 sel2 sel3 sel_driv
 * BIAS REFERENCE AND PHOTODIODE
 Iref vddd ibias PWL(0 0 10u 0 10.1u 2u 2100u 2u 2100.1u 0 2120u 0 2120.1u 2u)
 Rref vddd ibias 20meg
+* The reference source and its pin bring about 1 pF, which also keeps the ideal current source off a bare node.
+Cref ibias 0 1p
 Ipd 0 ipd PWL(0 {ipd_lo} 90u {ipd_lo} 1090u {ipd_hi} 2090u {ipd_lo}
 + 2200u {ipd_lo} 3200u {ipd_hi} 4200u {ipd_lo})
 Cpd ipd 0 2p

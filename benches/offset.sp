@@ -63,7 +63,9 @@ foreach code 1 -1
 end
 let step = ($centre_plus - $centre_minus) / 2
 let steps = $band / step
+let step_mv = 1e3 * step
 echo "hysteresis_steps = $&steps"
+echo "step_mv = $&step_mv"
 quit
 .endc
 .end

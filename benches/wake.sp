@@ -19,6 +19,8 @@ Xsel vddd 0 sel_in sel_in sel_in sel_in sel0 sel1 sel2 sel3 sel_drivers
 * The bias source is on only while pd is low. The photodiode sits midway between the two thresholds.
 Iref vddd ibias PWL(0 0 20u 0 20.1u 2u 95u 2u 95.1u 0 110u 0 110.1u 2u)
 Rref vddd ibias 20meg
+* The reference source and its pin bring about 1 pF, which also keeps the ideal current source off a bare node.
+Cref ibias 0 1p
 Ipd 0 ipd 22.5u
 Cpd ipd 0 2p
 Rpd_leak ipd 0 100meg

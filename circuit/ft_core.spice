@@ -52,8 +52,18 @@ XMbar_n3_n bar_n3 trim_n3 vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMbar_n3_p bar_n3 trim_n3 vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 XMhold_n3_n hold_n3 bar_n3 vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMhold_n3_p hold_n3 bar_n3 vdda vdda sg13_lv_pmos w=0.15u l=0.13u
-XMbar_h_n bar_h dec vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMbar_h_p bar_h dec vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+
+* DEC SCHMITT TRIGGER
+* The hysteresis unit kicks inn and inp by up to 0.7 mV while it switches. A plain
+* inverter on dec switched it below mid-supply, so a rising trip was read during the
+* kick and the band shrank to 0.7 to 0.9 step. The Schmitt trigger (about 0.8 V and
+* 0.4 V at 1.2 V) switches the unit only after out has passed mid-supply on either edge.
+XMschmitt_n1 schmitt_n dec vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMschmitt_n2 bar_h dec schmitt_n vss sg13_lv_nmos w=0.3u l=0.13u
+XMschmitt_nf vdda bar_h schmitt_n vss sg13_lv_nmos w=0.6u l=0.13u   ; twice the stack, sets the upper threshold
+XMschmitt_p1 schmitt_p dec vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+XMschmitt_p2 bar_h dec schmitt_p vdda sg13_lv_pmos w=0.3u l=0.13u
+XMschmitt_pf vss bar_h schmitt_p vdda sg13_lv_pmos w=0.6u l=0.13u   ; twice the stack, sets the lower threshold
 XMhold_h_n hold_h bar_h vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMhold_h_p hold_h bar_h vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 
@@ -296,4 +306,8 @@ Cw_su_n3_5 su_n3_5 vss 1f
 Cw_su_n3_6 su_n3_6 vss 1f
 Cw_su_n3_7 su_n3_7 vss 1f
 Cw_su_h su_h vss 1f
+Cw_bar_h bar_h vss 1f             ; estimated wire load
+Cw_hold_h hold_h vss 1f           ; estimated wire load
+Cw_schmitt_n schmitt_n vss 0.5f   ; estimated wire load
+Cw_schmitt_p schmitt_p vss 0.5f   ; estimated wire load
 .ends ft_core

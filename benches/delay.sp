@@ -16,12 +16,23 @@ let x = v(tap)[length(v(tap)) - 1]
 set vtap = "$&x"
 
 * TRIP POINTS
+* A comparator that never trips has no trip points and an unbounded delay. The bench then
+* prints 1e12 ns for every delay instead of failing a measure.
 let lo = $vtap - 15m
 let hi = $vtap + 15m
 let t2 = 10u + 30m / $rate
 let t3 = 10u + 60m / $rate
 alter @vsense[pwl] = [ 0 $&lo 10u $&lo $&t2 $&hi $&t3 $&lo ]
 tran 0.2u $&t3 0 0.2u
+let highest = vecmax(v(out))
+let lowest = vecmin(v(out))
+if (highest lt $vhalf) or (lowest gt $vhalf)
+  echo "trip none: out stayed between $&lowest and $&highest"
+  echo "delay_ns = 1e12"
+  echo "delay_step_ns = 1e12"
+  echo "delay_small_ns = 1e12"
+  quit
+end
 let vd = v(sense) - v(tap)
 meas tran up find vd when v(out)=$vhalf rise=1
 meas tran down find vd when v(out)=$vhalf fall=1
@@ -53,20 +64,23 @@ foreach kind 1 2 3
   set mid = "$&x"
   alter @vsense[pwl] = [ 0 $&lo 5u $&lo 5.001u $&hi 10u $&hi 10.001u $&lo ]
   tran 1n 15u 0 10n
-  meas tran rise_delay trig v(sense_src) val=$mid rise=1 targ v(out) val=$vhalf rise=1 td=4u
-  meas tran fall_delay trig v(sense_src) val=$mid fall=1 targ v(out) val=$vhalf fall=1 td=9u
   meas tran before_rise find v(out) at=4.9u
   meas tran before_fall find v(out) at=9.9u
   meas tran after_fall find v(out) at=14.9u
   let settled = (before_rise lt $vhalf) and (before_fall gt $vhalf) and (after_fall lt $vhalf)
-  let worst = 1e9 * rise_delay
-  if fall_delay gt rise_delay
-    let worst = 1e9 * fall_delay
-  end
-  echo "step overdrive=$drive rise=$&rise_delay fall=$&fall_delay settled=$&settled"
+
 * A step whose output is not where it belongs before the next edge counts as never decided.
-  if settled eq 0
-    let worst = 1e12
+  let worst = 1e12
+  if settled eq 1
+    meas tran rise_delay trig v(sense_src) val=$mid rise=1 targ v(out) val=$vhalf rise=1 td=4u
+    meas tran fall_delay trig v(sense_src) val=$mid fall=1 targ v(out) val=$vhalf fall=1 td=9u
+    let worst = 1e9 * rise_delay
+    if fall_delay gt rise_delay
+      let worst = 1e9 * fall_delay
+    end
+    echo "step overdrive=$drive rise=$&rise_delay fall=$&fall_delay"
+  else
+    echo "step overdrive=$drive out not settled before the next edge"
   end
   if $kind eq 1
     echo "delay_ns = $&worst"

@@ -13,7 +13,9 @@ XMca fold bias na vss sg13_lv_nmos w=4u l=0.5u ng=1     ; weak inversion, VDS,sa
 XMcb mirror bias nb vss sg13_lv_nmos w=4u l=0.5u ng=1
 
 * CASCODE BIAS
-XMpr bias mirror vdda vdda sg13_lv_pmos w=0.5u l=1u ng=1   ; 1/8 of the db copy, 0.25 uA
+* The replica current comes from a PMOS with its gate on vss, not from the folding mirror.
+* Fed from the mirror, the cascode bias could settle with both copies off (seen at slow_cold).
+XMpr bias vss vdda vdda sg13_lv_pmos w=0.3u l=40u ng=1   ; 0.2 to 0.3 uA over corners, gate on vss
 XMcr bias bias rep vss sg13_lv_nmos w=0.5u l=0.5u ng=1     ; cascode density
 XMrep rep rep foot vss sg13_lv_nmos w=0.25u l=1u ng=1      ; load density, 1 uA/um at L = 1 um
 

@@ -34,6 +34,44 @@ VDS = 0.3 V to 0.7 V. The first output stage switched at -219 nA of imbalance, d
 typical, and at fast_hot its fold node never reached a rail. Cascodes biased from a replica of the
 load at the same current density hold the copies' drains at the load's VGS, for 0.25 uA more.
 
+Carry kick from a starved unit source
+-------------------------------------
+
+With a plain NMOS switch from the unit's source node to vss, a disabled node sat at 0 V and took
+20 ns to 150 ns to recharge at the unit current once enabled. At the 7 to 8 carry the three
+disabled units dropped out at once while the 8-unit group was still charging, so the core saw
+code 0 for a moment and the output flipped inside the band. A disabled unit now joins a wide
+transmission gate onto a dump PMOS whose gate is on the same input, and a keeper holds the dump
+source. The source node moves by about 50 mV, and the kick test passes. A disabled unit leaks the
+same share into its side whatever the code, so the trim stays linear at about 0.78 of a unit
+current a step.
+
+Step window widened by the steering gate
+----------------------------------------
+
+A narrow transmission gate in the steering path dropped voltage at slow_cold and moved the split
+between the trim and dump transistors, which widened the cold-to-hot step ratio to 1.7. A 1.5 um
+gate brings it back to 1.35.
+
+Hysteresis band read during the enable kick
+-------------------------------------------
+
+The hysteresis unit kicks ``inp`` and ``inn`` by up to 0.7 mV for some tens of nanoseconds while
+it switches. A plain inverter on ``dec`` switched it while ``out`` was still below mid-supply, so
+the rising trip was read during the kick. The band then measured 0.70 to 0.90 step, varied with
+the ramp rate, and spread from 0.65 to 1.83 steps over 30 mismatch draws at typical. A Schmitt
+trigger on ``dec`` (about 0.8 V and 0.4 V at 1.2 V) switches the unit only after ``out`` has passed
+mid-supply on either edge. The band is then 1.00 to 1.02 steps at 5, 20 and 100 mV/ms, and 0.97 to
+1.19 steps over 29 draws.
+
+Convergence at a bare reference node
+------------------------------------
+
+The benches stopped now and then with "timestep too small, trouble with node ibias", mostly at
+slow_cold. The bench's ideal 2 uA reference fed a node with only a few femtofarads on it. The
+benches now give the reference source and its pin 1 pF, and the simulator option ``rshunt=1e12``
+stays on (about 1 pA a volt on each node, under 0.5 nA in all).
+
 Search counter range
 --------------------
 

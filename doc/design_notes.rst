@@ -70,7 +70,20 @@ Convergence at a bare reference node
 The benches stopped now and then with "timestep too small, trouble with node ibias", mostly at
 slow_cold. The bench's ideal 2 uA reference fed a node with only a few femtofarads on it. The
 benches now give the reference source and its pin 1 pF, and the simulator option ``rshunt=1e12``
-stays on (about 1 pA a volt on each node, under 0.5 nA in all).
+stays on (about 1 pA a volt on each node, under 0.5 nA in all). A few slow ramps still stopped at
+an output transition, so the charge tolerance was tightened from 1e-14 to 1e-16 C. The trip
+points of one such ramp still move by up to 0.13 mV between solver settings, because a time
+step that spans the enable kick is interpolated at the crossing.
+
+Output stage cascode bias that could start off
+----------------------------------------------
+
+The cascode gates of the output stage were biased from a replica branch fed by the folding
+mirror, so the bias and the mirror current held each other up. At slow_cold the whole-macro
+benches found the state in which both were off (cascode gate at 0.08 V, fold node at the rail),
+so ``out`` stayed high and the calibration ran to code 15. The replica branch is now fed by a
+long PMOS with its gate on vss (0.2 uA to 0.3 uA over the corners), which has no off state. The
+branch is still cut by the power-down footer.
 
 Search counter range
 --------------------

@@ -126,3 +126,51 @@ Second review
        unbalanced by a string voltage) would hold the step flat.
      - A run that calibrates at -40 C and measures that code at 95 C is not built yet and is
        listed as pending.
+
+Review of the changes
+---------------------
+
+The first cut changed the plan in three places: the hysteresis is made by an extra unit switched
+by the output through a Schmitt trigger, a disabled unit is steered onto a dump transistor on the
+same input, and the search counter runs to +-21 with ``done`` a cycle after ``cal``. These changes
+were reviewed the same way, on the circuits and logic as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The output stage's cascode bias was fed from its own folding mirror, so it had a state with
+       no current. At slow_cold after the release of pd the cascode gate sat at 0.08 V, the fold
+       node at the rail, and ``out`` stayed high. The calibration ran to code 15 and the SEL 15
+       wake gave a false alarm.
+     - blocker
+     - Fixed. The replica branch is fed by a long PMOS with its gate on vss, which has no off state.
+     - Wake bench at every corner (rows ``function`` and ``wake_time``); residual and inject rows at
+       slow_cold.
+   * - 2
+     - The trim bench stopped with "timestep too small" at node ibias in 3 of 31 ramps at
+       slow_cold, so every trim row there went unmeasured.
+     - major
+     - The bench reference got 1 pF of pin capacitance and the charge tolerance was tightened.
+     - Trim bench at slow_cold (rows ``trim_range_plus``, ``trim_range_minus``, ``step_cold``,
+       ``hysteresis``, ``kick``).
+   * - 3
+     - At ff, -40 C and 1.08 V the 1 to 2 step was 1.383 mV, under the 1.40 mV floor, because the
+       steering leaves a step of 0.786 of a unit current and slow_cold had only 1.2% of margin.
+     - minor
+     - The unit sources and keepers were shortened from 13 um to 12.5 um, 4% more current.
+     - Trim bench run once at ff, -40 C, 1.08 V (the crossing runs are listed as pending);
+       row ``step_hot`` guards the other end.
+
+Checked and found sound in this review: the one-sided band in the rounding (error at most half
+a step with a band of one step), the Schmitt thresholds on either side of mid-supply at ss and ff,
+the hysteresis at slow_cold and fast_hot, the steering at the bottom tap and the top tap, the kick
+test at both extremes, the counter and sum widths, the 16 back steps against the 12 needed at a
+lag of 5 codes, the load, release and done sequence, the 48-cycle wake budget, and the power-down
+current of the added devices.

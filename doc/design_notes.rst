@@ -64,16 +64,19 @@ trigger on ``dec`` (about 0.8 V and 0.4 V at 1.2 V) switches the unit only after
 mid-supply on either edge. The band is then 1.00 to 1.02 steps at 5, 20 and 100 mV/ms, and 0.97 to
 1.19 steps over 29 draws.
 
-Convergence at a bare reference node
-------------------------------------
+Convergence at the bias reference node
+--------------------------------------
 
 The benches stopped now and then with "timestep too small, trouble with node ibias", mostly at
-slow_cold. The bench's ideal 2 uA reference fed a node with only a few femtofarads on it. The
-benches now give the reference source and its pin 1 pF, and the simulator option ``rshunt=1e12``
-stays on (about 1 pA a volt on each node, under 0.5 nA in all). A few slow ramps still stopped at
-an output transition, so the charge tolerance was tightened from 1e-14 to 1e-16 C. The trip
-points of one such ramp still move by up to 0.13 mV between solver settings, because a time
-step that spans the enable kick is interpolated at the crossing.
+slow_cold and at an output transition. The node holds the cascode gates of the bias input and the
+level-shift resistor Rb, and is fed by the ideal bench reference. With Rb replaced by an ideal
+resistor the stopped draws ran, so the rppd compact model at that node is part of the cause. A
+bypass capacitor across Rb moved the stops to other draws and was not kept. The benches give the
+reference source and its pin 1 pF, and the sign-off runs with ``rshunt=1e12`` (about 1 pA a volt
+on each node, under 0.5 nA in all), a charge tolerance of 1e-16 C and a truncation-error factor
+of 3 instead of 7. With these the four stopped runs that were kept for the purpose complete. The
+trip points of one ramp still move by up to 0.13 mV between solver settings, because a time step
+that spans the enable kick is interpolated at the crossing.
 
 Output stage cascode bias that could start off
 ----------------------------------------------

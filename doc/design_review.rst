@@ -104,11 +104,13 @@ Second review
        decision delay that grows as the overdrive shrinks one scan can lag a cycle more than the
        other. Balance 5.1 codes gives trim 6 instead of 5.
      - major
-     - Still open. The logic bench now has a comparator whose delay follows the overdrive (0.7 us
-       at one step, 1.1 us at 0.4 step). With that law 62 cases fail, and they stay counted.
-       The transistor comparator decides at one step of overdrive in about 0.1 us.
-     - Logic bench (``logic_bench``, listed as pending); project row ``decision_step`` (delay at
-       one step of overdrive, every corner).
+     - Still open, and listed. The logic bench now drives the logic with two delay laws that
+       follow the overdrive. Under the review's law (0.7 us at one step, 1.1 us at 0.4 step) 62 of
+       1023 cases end more than 0.71 code off, and they stay counted as a listed miss. The
+       transistor comparator is faster, because its band is switched by its own output (at most
+       76 ns at one step and 315 ns at 0.03 step at every corner), and a law above that passes.
+     - Logic bench (``logic_bench`` and ``review_law_failures``); project row ``decision_step``;
+       the delay bench prints ``delay_small_ns`` at 0.03 step; rows ``residual_offset``.
    * - 3
      - ``done`` rose with the fall of ``cal``, so ``out`` still held the calibration result for
        up to one decision after ``done``.
@@ -157,7 +159,10 @@ were reviewed the same way, on the circuits and logic as built.
      - The trim bench stopped with "timestep too small" at node ibias in 3 of 31 ramps at
        slow_cold, so every trim row there went unmeasured.
      - major
-     - The bench reference got 1 pF of pin capacitance and the charge tolerance was tightened.
+     - Worked round in the simulation, not in the circuit. The bench reference has 1 pF of pin
+       capacitance, and the sign-off uses a tighter charge tolerance and truncation-error factor.
+       The stopped ramps then complete. The rppd at that node is part of the cause, see the design
+       notes.
      - Trim bench at slow_cold (rows ``trim_range_plus``, ``trim_range_minus``, ``step_cold``,
        ``hysteresis``, ``kick``).
    * - 3

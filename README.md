@@ -28,6 +28,25 @@ co-simulated in ngspice through Verilator.
 
 RESULTS_TABLE
 
+## Blocks
+
+| Cell | Contents | Ports |
+|---|---|---|
+| ft_bias | wide-swing NMOS cascode input from `ibias`, PMOS reference diode and cascode bias, power-down switches and clamps | vdda vss ibias pd pdb vbp vbpc |
+| ft_dac | 10 uA PMOS cascode source, 21-unit rppd string, 16:1 transmission-gate tree on `sel` | vdda vss vbp vbpc pdb sel0 sel1 sel2 sel3 tap |
+| ft_sense | Rsense of six string units, Rf and cap_cmim Cf low-pass | ipd sense vss |
+| ft_core | input switch, PMOS pair, NMOS diode and cross-coupled loads, 15 steered trim units a side, one hysteresis unit switched by `dec` through a Schmitt trigger | vdda vss vbp sense tap inn cal calb trim_p0..3 trim_n0..3 dec da db |
+| ft_out | cascoded NMOS copies of the loads, PMOS folding mirror, two inverters, power-down clamp | vdda vss pdb da db out |
+| ft_chain | bias, DAC, core and output stage, `out` fed back to `dec` | vdda vss ibias pd pdb sel0..3 sense inn cal calb trim_p0..3 trim_n0..3 out tap |
+| fieldtrim_analog | the chain and the sense filter, `inn` joined to `tap` | vdda vss ipd ibias pd pdb sel0..3 cal calb trim_p0..3 trim_n0..3 out |
+| ft_calib | calibration state machine, 2-flop synchroniser, clock enable after `done` | clk pd cmp cal trim_p[3:0] trim_n[3:0] done code[4:0] |
+
+The hysteresis is made by one extra unit current of the trim array, placed beside the inn device
+and enabled while `out` is high. Its band is one trim step by construction, from the trip point
+down to one step below it. The cross-coupled loads stay at two thirds of the diodes and only add
+gain. The calibration's rounded mean of the two flip codes then lands within half a step of the
+band centre.
+
 ## Pins
 
 | Pin | Direction | Use |

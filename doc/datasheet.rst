@@ -33,7 +33,60 @@ Operating conditions
 Performance
 -----------
 
-PERFORMANCE_TABLE
+The figures are the worst over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
+-40 C, wcs passives) and fast_hot (ff, 1.32 V, 95 C, bcs passives), from the sign-off run named
+in the README, on the schematics. Residual rows take three fixed mismatch draws at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Specification
+     - Worst
+     - Where
+   * - Residual offset after trim, 20 mV/ms ramp
+     - at most 1.5 mV
+     - 0.82 mV
+     - fast_hot, draw 1
+   * - Residual offset at typical (stretch)
+     - at most 0.75 mV
+     - 0.65 mV
+     - typical, draw 2
+   * - Residual with +8 mV and -8 mV injected
+     - at most 1.5 mV
+     - 0.38 mV and 0.28 mV
+     - slow_cold
+   * - Propagation delay, 10 mV overdrive, 20 fF
+     - at most 300 ns
+     - 38.6 ns
+     - slow_cold
+   * - Decision delay at one trim step of overdrive
+     - at most 800 ns
+     - 75.8 ns
+     - fast_hot
+   * - Power-down release to done and a correct decision
+     - at most 60 us
+     - 21.0 us
+     - every corner, nominal draw
+   * - Supply current, enabled, bias reference included
+     - at most 60 uA
+     - 26.2 uA
+     - typical
+   * - Analog power-down current
+     - at most 200 nA
+     - 62.8 nA
+     - fast_hot
+   * - Input offset before trim, sigma of 30 draws
+     - reported
+     - 4.84 mV
+     - typical
+   * - Hysteresis over 30 draws
+     - 0.8 to 1.2 steps
+     - 0.96 to 1.09 steps
+     - typical
+
+The wake-up time of the nominal draw is short because its offset is near zero. The longest
+calibration the logic can take is 48 cycles.
 
 Wake-up timing
 --------------
@@ -68,7 +121,40 @@ input when ``done`` is seen. The worst case is 48 cycles, 48 us at 1 MHz.
 Trim range and step
 -------------------
 
-TRIM_TABLE
+From the trim bench of the same run (SEL 0 and SEL 15, worst of the two, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range at +15
+     - Range at -15
+     - Smallest step
+     - Largest step
+     - Hysteresis
+   * - typical
+     - 26.3 mV
+     - 26.5 mV
+     - 1.75 mV
+     - 1.78 mV
+     - 1.02 steps
+   * - slow_cold
+     - 22.6 mV
+     - 22.8 mV
+     - 1.50 mV
+     - 1.60 mV
+     - 1.12 steps
+   * - fast_hot
+     - 29.3 mV
+     - 29.6 mV
+     - 1.94 mV
+     - 2.01 mV
+     - 1.02 steps
+
+One run outside the sign-off corners, at ff, -40 C and 1.08 V, gave a smallest step of 1.45 mV
+and a range of 22.3 mV (trim bench, schematic, with ``signoff sim`` at that temperature and
+supply). The step grows with temperature, so a code kept from a cold calibration moves the trip
+point when the die warms, which is listed as pending.
 
 Area
 ----

@@ -76,7 +76,8 @@ First review
      - minor
      - A budget for each run.
      - The wall time of ``signoff run`` is printed by ``make test`` and given with the results
-       table in the README.
+       table in the README (998 s on 8 cores in the CI run named there). A run on 2 cores is
+       not recorded yet.
 
 Second review
 -------------
@@ -124,8 +125,10 @@ Second review
        threshold mismatch does not. A part with 4 mV of offset trimmed at -40 C drifts to
        2.2 mV of residual at 95 C.
      - major
-     - Still open. A unit current that tracks the pair's gm (for example from a replica pair
-       unbalanced by a string voltage) would hold the step flat.
+     - Still open, and listed. The case holds for the first cut: the offset bench at typical
+       process and 1.2 V gives a step of 1.519 mV at -40 C and 1.991 mV at 95 C, so a code of 3
+       set cold moves the trip point by 1.4 mV when hot. A unit current that tracks the pair's gm
+       (for example from a replica pair unbalanced by a string voltage) would hold the step flat.
      - A run that calibrates at -40 C and measures that code at 95 C is not built yet and is
        listed as pending.
 

@@ -26,7 +26,42 @@ co-simulated in ngspice through Verilator.
 
 ## Results
 
-RESULTS_TABLE
+The table is `build/signoff/fieldtrim/spec/table.md` from `bash .ci/run` in a fresh clone of
+commit d1d315b on 2026-12-25 (8 cores, `signoff run` 998 s, CI 1012 s). Its verdict was
+`SIGNOFF OPEN`: every transistor row is met, and the open rows (model, flow) are on the pending
+list. Every figure comes from the schematics, with junction areas and estimated wire loads,
+because the core is not drawn yet. The delay row asks for the extracted core and so is judged on
+the schematic until then. Stretch rows are printed and gate nothing.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Alarm decides both sides of the threshold after wake-up calibration, typical corner | at least 1 | 1 | pass | typical | 1 | 1 | met on the schematic |
+| Alarm decides both sides of the threshold after wake-up calibration | at least 1 | 1 | pass | typical | 1 | 1 | met on the schematic |
+| Residual input offset after trim, slow ramp, three mismatch draws | at most 1.5 | 0.81691 | mV | fast_hot sample 1 | 0.0045476 | 0.81691 | met on the schematic |
+| Residual input offset after trim at typical (stretch) | at most 0.75 | 0.64816 | mV | typical sample 2 | 0.41982 | 0.64816 | met on the schematic (stretch) |
+| Residual offset with +8 mV injected, corrected by calibration | at most 1.5 | 0.38388 | mV | slow_cold | 0.38388 | 0.38388 | met on the schematic |
+| Residual offset with -8 mV injected, corrected by calibration | at most 1.5 | 0.27587 | mV | slow_cold | 0.27587 | 0.27587 | met on the schematic |
+| Propagation delay, 10 mV overdrive step, 20 fF load, extracted core | at most 300 | 38.641 | ns | slow_cold | 36.982 | 38.641 | met on the schematic |
+| Power-down release to calibration done and a correct decision | at most 60 | 21.003 | us | slow_cold | 21.002 | 21.003 | met on the schematic |
+| Supply current enabled, photodiode current excluded | at most 60 | 26.221 | uA | typical | 26.221 | 26.221 | met on the schematic |
+| Analog power-down current | at most 200 | 62.827 | nA | fast_hot | 62.827 | 62.827 | met on the schematic |
+| Offset correction at code +15 | at least 20 | 22.567 | mV | slow_cold | 22.567 | 29.272 | met on the schematic |
+| Offset correction at code -15 | at least 20 | 22.781 | mV | slow_cold | 22.781 | 29.584 | met on the schematic |
+| Model trim code against the transistors, same corner and injected offset | at most 1 |  | codes |  |  |  | not measured |
+| Self-checking calibration logic bench around the comparator model | at most 0 | 0 | failures | typical | 0 | 0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | typical | 0 | 0 | met |
+| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing and antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
+| Input offset before trim, sigma of thirty mismatch draws (reported only) | no limit | 4.8363 | mV | typical, sigma of 30 samples | 4.8363 | 4.8363 | measured on the schematic (stretch) |
+| Largest single-code trim step (reported only) | no limit | 1.7801 | mV | typical | 1.5967 | 2.0121 | measured on the schematic (stretch) |
+| Leakage of the calibration logic from the fast Liberty (reported only) | no limit |  | nW |  |  |  | not measured (stretch) |
+| Hysteresis band in trim steps at code 0 | at least 0.8, at most 1.2 | 1.1162 | steps | slow_cold | 1.0181 | 1.1162 | met on the schematic |
+| Hysteresis band in trim steps at code 0 over mismatch draws | at least 0.8, at most 1.2 | 1.0858 | steps | typical sample 28 | 0.95891 | 1.0858 | met on the schematic |
+| Output flips when the code steps across the 7 to 8 carry with the input inside the band | at most 0 | 0 | flips | typical | 0 | 0 | met on the schematic |
+| Decision delay at one trim step of overdrive, worst edge | at most 800 | 75.82 | ns | fast_hot | 68.841 | 75.82 | met on the schematic |
+| Smallest single-code trim step at -40 C | at least 1.4 | 1.4953 | mV | slow_cold | 1.4953 | 1.4953 | met on the schematic |
+| Largest single-code trim step at 95 C | at most 2.1 | 2.0121 | mV | fast_hot | 2.0121 | 2.0121 | met on the schematic |
 
 ## Blocks
 

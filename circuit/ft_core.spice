@@ -1,9 +1,9 @@
 .subckt ft_core vdda vss vbp sense tap inn cal calb trim_p0 trim_p1 trim_p2 trim_p3 trim_n0 trim_n1 trim_n2 trim_n3 dec da db
 
 * INPUT SWITCH
-XMsense_n sense calb inp vss sg13_lv_nmos w=1u l=0.13u
-XMsense_p sense cal inp vdda sg13_lv_pmos w=1u l=0.13u
-XMtap_n tap cal inp vss sg13_lv_nmos w=1u l=0.13u
+XMsense_n sense calb inp vss sg13_lv_nmos w=1u l=0.13u   ; NMOS carries the 0.1 V to 0.39 V input
+XMsense_p sense cal inp vdda sg13_lv_pmos w=1u l=0.13u   ; equal width, so the injected charges roughly cancel
+XMtap_n tap cal inp vss sg13_lv_nmos w=1u l=0.13u       ; same gate as the sense path, so both kick alike
 XMtap_p tap calb inp vdda sg13_lv_pmos w=1u l=0.13u
 
 * TAIL AND PAIR
@@ -20,7 +20,7 @@ XMcross_a da db vss vss sg13_lv_nmos w=2u l=1u              ; 2/3 of the diode, 
 XMcross_b db da vss vss sg13_lv_nmos w=2u l=1u
 
 * BIT BUFFERS
-XMbar_p0_n bar_p0 trim_p0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMbar_p0_n bar_p0 trim_p0 vss vss sg13_lv_nmos w=0.15u l=0.13u   ; minimum, static load of two gates
 XMbar_p0_p bar_p0 trim_p0 vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 XMhold_p0_n hold_p0 bar_p0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMhold_p0_p hold_p0 bar_p0 vdda vdda sg13_lv_pmos w=0.15u l=0.13u
@@ -58,7 +58,7 @@ XMhold_n3_p hold_n3 bar_n3 vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 * inverter on dec switched it below mid-supply, so a rising trip was read during the
 * kick and the band shrank to 0.7 to 0.9 step. The Schmitt trigger (about 0.8 V and
 * 0.4 V at 1.2 V) switches the unit only after out has passed mid-supply on either edge.
-XMschmitt_n1 schmitt_n dec vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMschmitt_n1 schmitt_n dec vss vss sg13_lv_nmos w=0.3u l=0.13u   ; half the feedback device, thresholds near 2/3 and 1/3 vdda
 XMschmitt_n2 bar_h dec schmitt_n vss sg13_lv_nmos w=0.3u l=0.13u
 XMschmitt_nf vdda bar_h schmitt_n vss sg13_lv_nmos w=0.6u l=0.13u   ; twice the stack, sets the upper threshold
 XMschmitt_p1 schmitt_p dec vdda vdda sg13_lv_pmos w=0.3u l=0.13u

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut, by readers who had only the
-specification and the plan. Each finding below was worked by hand on a concrete case. The
-table keeps the failing case, the fix, and the test or run of this project that covers it.
-Rows are the sign-off rows of ``signoff/fieldtrim.toml`` and the specification's limits.
+The plan was reviewed twice against the specification, and the changes made during the first
+cut were reviewed once more against the circuits and logic as built. Each finding below comes
+with a concrete failing case. The tables keep the failing case, the fix, and the test or run of
+this project that covers it.
+Rows are the sign-off rows of the project's configuration and the specification's limits.
 
 First review
 ------------

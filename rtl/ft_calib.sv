@@ -30,7 +30,7 @@ module ft_calib (
   state_t             state;
   logic [3:0]         timer;
   logic [4:0]         steps;
-  logic signed [5:0]  counter;     // search counter, -18 to +18
+  logic signed [5:0]  counter;     // search counter, -21 to +21
   logic signed [5:0]  first_edge;  // A
   logic signed [5:0]  second_edge; // B
   logic               first_level; // synchronised cmp at the first decision

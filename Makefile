@@ -8,13 +8,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: build
 
+include mk/setup.mk
 include mk/logic.mk
 
 # BUILD
-build: cosim
+build: setup cosim
 
 # TESTS
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests/python
 
 signoff: build

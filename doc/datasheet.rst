@@ -156,6 +156,32 @@ and a range of 22.3 mV (trim bench, schematic, with ``signoff sim`` at that temp
 supply). The step grows with temperature, so a code kept from a cold calibration moves the trip
 point when the die warms, which is listed as pending.
 
+Sense filter
+------------
+
+The sense filter is Rf (13 rppd segments, about 662 k at typical) and a 0.94 pF cap_cmim. The
+node also carries the input switch and, through it, the gates of the pair and the trim and dump
+devices, so its time constant is longer than Rf Cf alone. The sense bench steps the photodiode
+current from 10 uA to 20 uA and reads the 63% time of the sense node, with the same filter
+unloaded beside it for comparison (schematic, ``signoff sim`` of the sense bench at each corner,
+commit 533fa74).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loaded by the core
+     - Filter alone
+   * - typical
+     - 0.86 us
+     - 0.70 us
+   * - slow_cold
+     - 0.98 us
+     - 0.83 us
+   * - fast_hot
+     - 0.74 us
+     - 0.58 us
+
 Area
 ----
 

@@ -4,14 +4,17 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test pytest signoff demo clean
+.PHONY: all build layout test pytest signoff demo clean
 
 all: build
 
 include mk/logic.mk
 
 # BUILD
-build: cosim
+build: cosim layout
+
+layout:
+	klayout -b -r layout/ft_core.py
 
 # TESTS
 pytest:

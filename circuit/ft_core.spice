@@ -268,46 +268,4 @@ XMgate_h_p su_h hold_h sd_h common sg13_lv_pmos w=1.5u l=0.13u
 XMgate_h_n su_h bar_h sd_h vss sg13_lv_nmos w=1.5u l=0.13u
 XMdump_h vss inn sd_h common sg13_lv_pmos w=6u l=2u
 XMkeep_h sd_h vbu vdda vdda sg13_lv_pmos w=0.5u l=12.5u
-
-* WIRE ESTIMATES
-Cw_inp inp vss 5f         ; estimated wire load
-Cw_common common vss 5f   ; estimated wire load
-Cw_da da vss 5f           ; estimated wire load
-Cw_db db vss 5f           ; estimated wire load
-* one estimated wire load on every unit source node
-Cw_su_p0_0 su_p0_0 vss 1f
-Cw_su_p1_0 su_p1_0 vss 1f
-Cw_su_p1_1 su_p1_1 vss 1f
-Cw_su_p2_0 su_p2_0 vss 1f
-Cw_su_p2_1 su_p2_1 vss 1f
-Cw_su_p2_2 su_p2_2 vss 1f
-Cw_su_p2_3 su_p2_3 vss 1f
-Cw_su_p3_0 su_p3_0 vss 1f
-Cw_su_p3_1 su_p3_1 vss 1f
-Cw_su_p3_2 su_p3_2 vss 1f
-Cw_su_p3_3 su_p3_3 vss 1f
-Cw_su_p3_4 su_p3_4 vss 1f
-Cw_su_p3_5 su_p3_5 vss 1f
-Cw_su_p3_6 su_p3_6 vss 1f
-Cw_su_p3_7 su_p3_7 vss 1f
-Cw_su_n0_0 su_n0_0 vss 1f
-Cw_su_n1_0 su_n1_0 vss 1f
-Cw_su_n1_1 su_n1_1 vss 1f
-Cw_su_n2_0 su_n2_0 vss 1f
-Cw_su_n2_1 su_n2_1 vss 1f
-Cw_su_n2_2 su_n2_2 vss 1f
-Cw_su_n2_3 su_n2_3 vss 1f
-Cw_su_n3_0 su_n3_0 vss 1f
-Cw_su_n3_1 su_n3_1 vss 1f
-Cw_su_n3_2 su_n3_2 vss 1f
-Cw_su_n3_3 su_n3_3 vss 1f
-Cw_su_n3_4 su_n3_4 vss 1f
-Cw_su_n3_5 su_n3_5 vss 1f
-Cw_su_n3_6 su_n3_6 vss 1f
-Cw_su_n3_7 su_n3_7 vss 1f
-Cw_su_h su_h vss 1f
-Cw_bar_h bar_h vss 1f             ; estimated wire load
-Cw_hold_h hold_h vss 1f           ; estimated wire load
-Cw_schmitt_n schmitt_n vss 0.5f   ; estimated wire load
-Cw_schmitt_p schmitt_p vss 0.5f   ; estimated wire load
 .ends ft_core

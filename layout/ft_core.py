@@ -1,0 +1,387 @@
+import os
+import sys
+
+KLAYOUT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+OUTPUT = "build/layout/ft_core.gds"
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "m1": (8, 0), "m2": (10, 0), "m3": (30, 0),
+    "m4": (50, 0), "m4pin": (50, 2), "m4text": (50, 25), "nwell": (31, 0), "psd": (14, 0),
+}
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("ft_core")
+
+
+# DRAWING PRIMITIVES
+def nm(value):
+    return int(round(value * 1000))
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*LAYERS[layer])).insert(
+        pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+variants = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in variants:
+        variants[key] = layout.create_cell(name, "SG13_dev", params)
+    return variants[key]
+
+
+def shapes_of(cell, trans, layer):
+    found = set()
+    index = layout.layer(*LAYERS[layer])
+    shapes = cell.begin_shapes_rec(index)
+    while not shapes.at_end():
+        if not shapes.shape().is_text():
+            box = shapes.shape().bbox().transformed(shapes.trans()).transformed(trans)
+            found.add((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000))
+        shapes.next()
+    return sorted(found)
+
+
+class Device:
+    """A placed MOS PCell with its strips and gates in the top cell's coordinates."""
+
+    def __init__(self, kind, w, l, ng, x, y, rotation=0):
+        self.cell = pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
+        trans = pya.Trans(rotation, False, nm(x), nm(y))
+        top.insert(pya.CellInstArray(self.cell.cell_index(), trans))
+        boxes = shapes_of(self.cell, trans, "activ")
+        self.activ = (min(b[0] for b in boxes), min(b[1] for b in boxes),
+                      max(b[2] for b in boxes), max(b[3] for b in boxes))
+        strips = [b for b in shapes_of(self.cell, trans, "m1")]
+        self.strips = sorted({b for b in strips if not any(o != b and o[0] <= b[0] and o[1] <= b[1]
+                                                           and o[2] >= b[2] and o[3] >= b[3] for o in strips)})
+        self.gates = shapes_of(self.cell, trans, "poly")
+
+    def strip_x(self, index):
+        box = self.strips[index]
+        return (box[0] + box[2]) / 2
+
+    def strip_y(self, index):
+        box = self.strips[index]
+        return (box[1] + box[3]) / 2
+
+
+def via(x, y, bottom, top_layer):
+    cell = pcell("via_stack", b_layer=bottom, t_layer=top_layer, vn_columns=1, vn_rows=1)
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(nm(x), nm(y))))
+    if bottom == "GatPoly":
+        rect("m1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)   # M1.d area
+    if bottom == "Metal1" and top_layer == "Metal2":
+        rect("m1", x - 0.145, y - 0.165, x + 0.145, y + 0.165)
+    if bottom in ("GatPoly", "Metal1") and top_layer == "Metal3":
+        rect("m2", x - 0.15, y - 0.25, x + 0.15, y + 0.25)   # M2.d area
+
+
+def tap(kind, x, y, width, height):
+    cell = pcell(kind, w=f"{width}u", l=f"{height}u")
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(nm(x), nm(y))))
+
+
+# NETS ON METAL3 AND THE METAL4 SPINE
+# Every horizontal Metal3 track carries one net. A net drawn in more than one place
+# runs its tracks to its own vertical Metal4 line at the right-hand side.
+tracks = []        # (net, y, x_from, x_to)
+PORTS = ["vdda", "vss", "vbp", "vbu", "sense", "tap", "inn", "cal", "calb",
+         "trim_p0", "trim_p1", "trim_p2", "trim_p3", "trim_n0", "trim_n1", "trim_n2", "trim_n3",
+         "dec", "da", "db"]
+
+
+def track(net, y, x_from, x_to):
+    tracks.append((net, y, x_from, x_to))
+
+
+# TRIM ARRAY
+# Units sit in columns of PITCH. Band A (vdda well) holds the source and keeper,
+# turned so their 12.5 um channels run vertically; band B the NMOS of the steering
+# gate over a substrate-tie rail; band C (common well) the steering PMOS, the trim
+# device and the dump, whose gates share one poly bridge. su and sd run on Metal2.
+PITCH = 4.0
+X0 = 0.0
+BITS = ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3", "h"]
+Y_VBU = -8.5
+Y_BAR = {bit: -18.6 - 0.6 * index for index, bit in enumerate(BITS)}
+Y_HOLD = {bit: -25.9 - 0.6 * index for index, bit in enumerate(BITS)}
+Y_D = {"p": -33.85, "n": -34.35, "h": -34.35}
+Y_IN = {"p": -35.2, "n": -35.9, "h": -35.9}
+Y_VSS = -41.5
+
+
+def interleaved_order():
+    """Array positions -15..15, nearest to the middle first: h, p0/n0, then the groups in turn."""
+    order = {0: "h", -1: "p0", 1: "n0"}
+    distance = 2
+    for bit in (1, 2, 3):
+        count = 2 ** bit // 2                 # positions a side for each group
+        for step in range(count):
+            for side in ("p", "n"):
+                order[-distance] = order[distance] = f"{side}{bit}"
+                distance += 1
+    return [order[position] for position in range(-15, 16)]
+
+
+def unit_column(c, unit):
+    dummy = unit is None
+    side = None if dummy else unit[0]
+
+    # band A
+    source = Device("pmos", 1, 12.5, 1, c + 1.3, -15.1, rotation=1)
+    keeper = Device("pmos", 0.5, 12.5, 1, c + 2.8, -15.1, rotation=1)
+    rect("poly", c + 1.3, Y_VBU - 0.25, c + 2.3, Y_VBU + 0.25)
+    for device in (source, keeper):
+        low, high = device.activ[0] + 0.05, device.activ[2] - 0.05
+        rect("m1", low, -2.23, high, -1.1)
+    if dummy:
+        via(c + 1.8, Y_VBU, "GatPoly", "Metal1")
+        rect("m1", c + 0.35, -15.03, c + 2.75, -14.87)
+        rect("m1", c + 1.65, -15.03, c + 1.95, -1.1)
+    else:
+        via(c + 1.8, Y_VBU, "GatPoly", "Metal3")
+        via(c + 0.75, -14.95, "Metal1", "Metal2")
+        rect("m1", c + 2.35, -15.03, c + 3.745, -14.87)
+        via(c + 3.6, -14.95, "Metal1", "Metal2")
+
+    # band B
+    steer_n = Device("nmos", 1.5, 0.13, 1, c + 0.6, -17.7)
+    gate = steer_n.gates[0]
+    if dummy:
+        rect("poly", gate[0], -18.5, gate[2], gate[1] + 0.05)
+        via(c + 1.0, -18.35, "GatPoly", "Metal1")
+        rect("m1", c + 0.67, -24.3, c + 1.34, -16.3)
+    else:
+        y = Y_BAR[unit]
+        rect("poly", c + 0.905, y - 0.1, c + 1.105, gate[1] + 0.05)
+        rect("poly", c + 0.905, y - 0.1, c + 2.15, y + 0.1)
+        via(c + 2.0, y, "GatPoly", "Metal3")
+        via(c + 0.75, -16.95, "Metal1", "Metal2")
+        rect("m1", c + 1.18, -17.05, c + 3.745, -16.85)
+        via(c + 3.6, -16.95, "Metal1", "Metal2")
+
+    # band C
+    steer_p = Device("pmos", 1.5, 0.13, 1, c + 0.6, -32.9)
+    trim = Device("pmos", 1, 2, 1, c + 0.6, -34.6)
+    dump = Device("pmos", 6, 2, 1, c + 0.6, -42.5)
+    rect("poly", trim.gates[0][0], -36.5, trim.gates[0][2], -34.6)
+    rect("psd", c + 0.42, -42.8, c + 3.38, -31.1)
+    gate = steer_p.gates[0]
+    if dummy:
+        rect("poly", gate[0], gate[3] - 0.05, gate[2], -30.75)
+        via(c + 1.0, -30.9, "GatPoly", "Metal1")
+        rect("m1", c + 0.84, -31.4, c + 1.16, -30.74)
+        rect("m1", c + 0.67, -32.9, c + 1.34, -31.4)
+        rect("m1", c + 0.67, -43.5, c + 0.83, -31.4)
+        via(c + 1.94, -35.5, "GatPoly", "Metal1")
+        rect("m1", c + 0.67, -35.6, c + 2.1, -35.4)
+        rect("m1", c + 2.97, -43.5, c + 3.13, -33.6)
+    else:
+        y = Y_HOLD[unit]
+        rect("poly", c + 0.905, gate[3] - 0.05, c + 1.105, y + 0.1)
+        rect("poly", c + 0.905, y - 0.1, c + 2.15, y + 0.1)
+        via(c + 2.0, y, "GatPoly", "Metal3")
+        via(c + 0.75, -32.15, "Metal1", "Metal2")
+        rect("m1", c + 1.18, -32.25, c + 3.745, -32.05)
+        via(c + 3.6, -32.15, "Metal1", "Metal2")
+        via(c + 0.75, -34.1, "Metal1", "Metal2")
+        via(c + 3.05, Y_D[side], "Metal1", "Metal3")
+        via(c + 1.94, Y_IN[side], "GatPoly", "Metal3")
+        via(c + 0.75, Y_VSS, "Metal1", "Metal3")
+        rect("m1", c + 2.97, -37.1, c + 3.745, -36.9)
+        via(c + 3.6, -37.0, "Metal1", "Metal2")
+        rect("m2", c + 0.65, -34.1, c + 0.85, -14.95)     # su
+        rect("m2", c + 3.5, -37.0, c + 3.7, -14.95)       # sd
+
+
+columns = [None] + interleaved_order() + [None]
+for index, unit in enumerate(columns):
+    unit_column(X0 + index * PITCH, unit)
+ARRAY_RIGHT = X0 + len(columns) * PITCH
+
+# wells and ties of the array
+rect("nwell", X0 - 0.8, -15.5, ARRAY_RIGHT + 1.5, 0.0)
+rect("nwell", X0 - 0.8, -44.7, ARRAY_RIGHT + 1.5, -25.3)
+tap("ntap1", X0 - 0.5, -1.3, ARRAY_RIGHT + 1.5 - X0, 1)
+rect("m1", X0 - 0.3, -1.22, ARRAY_RIGHT + 1.3, -0.38)
+tap("ptap1", X0 - 0.5, -24.6, ARRAY_RIGHT + 1.5 - X0, 0.6)
+rect("m1", X0 - 0.3, -24.43, ARRAY_RIGHT + 1.3, -24.17)
+tap("ntap1", X0 - 0.5, -44.4, ARRAY_RIGHT + 1.5 - X0, 1)
+rect("m1", X0 - 0.3, -44.32, ARRAY_RIGHT + 1.3, -43.48)
+for net, y in (("vdda", -0.8), ("vss", -24.3), ("common", -43.9)):
+    via(ARRAY_RIGHT + 1.0, y, "Metal1", "Metal3")
+    track(net, y, ARRAY_RIGHT + 1.0, ARRAY_RIGHT + 1.0)
+
+# array tracks
+track("vbu", Y_VBU, X0, ARRAY_RIGHT)
+for bit in BITS:
+    track(f"bar_{bit}", Y_BAR[bit], X0, ARRAY_RIGHT)
+    track(f"hold_{bit}", Y_HOLD[bit], X0, ARRAY_RIGHT)
+track("da", Y_D["p"], X0, ARRAY_RIGHT)
+track("db", Y_D["n"], X0, ARRAY_RIGHT)
+track("inp", Y_IN["p"], X0, ARRAY_RIGHT)
+track("inn", Y_IN["n"], X0, ARRAY_RIGHT)
+track("vss", Y_VSS, X0, ARRAY_RIGHT)
+
+
+# ROWS
+# A row is a line of unturned devices under its own channel of Metal3 tracks, one a
+# net. Each strip rises on Metal2 from a via at its top; each gate is strapped under
+# its device to a contact beside it, whose Metal2 rises past the device.
+class Row:
+    def __init__(self, kind, tap_net, x0, y_top, ring=False):
+        self.kind, self.tap_net, self.x0, self.y_top, self.ring = kind, tap_net, x0, y_top, ring
+        self.items = []
+
+    def add(self, w, l, ng, strips, gate, space=0.0):
+        self.items.append((w, l, ng, strips, gate, space))
+
+    def build(self):
+        nets = []
+        for _, _, _, strips, gate, _ in self.items:
+            for net in [*strips, gate]:
+                if net not in nets:
+                    nets.append(net)
+        if self.tap_net not in nets:
+            nets.append(self.tap_net)
+        track_y = {net: self.y_top - 0.4 - 0.6 * index for index, net in enumerate(nets)}
+        activ_top = self.y_top - 0.6 * len(nets) - (1.8 if self.ring else 0.8)
+        taps = {net: [] for net in nets}
+        x = self.x0
+        bottoms = []
+        for w, l, ng, strips, gate, space in self.items:
+            x += space
+            device = Device(self.kind, w, l, ng, x, activ_top - w / ng)
+            left, bottom, right, _ = device.activ
+            bottoms.append(bottom)
+            assert len(device.strips) == len(strips), (strips, device.strips)
+            for index, net in enumerate(strips):
+                sx = device.strip_x(index)
+                sy = device.strips[index][3] - 0.13
+                via(sx, sy, "Metal1", "Metal2")
+                rect("m2", sx - 0.1, sy, sx + 0.1, track_y[net])
+                taps[net].append(sx)
+            fingers = sorted(device.gates)
+            contact = right + 0.55
+            for finger in fingers:
+                rect("poly", finger[0], bottom - 0.55, finger[2], finger[1] + 0.05)
+            rect("poly", fingers[0][0], bottom - 0.55, contact + 0.15, bottom - 0.25)
+            via(contact, bottom - 0.4, "GatPoly", "Metal2")
+            rect("m2", contact - 0.1, bottom - 0.4, contact + 0.1, track_y[gate])
+            taps[gate].append(contact)
+            x = right + 1.2
+        self.right = x
+        low = min(bottoms) - 0.55
+        if self.kind == "pmos":
+            tap("ntap1", self.x0 - 0.5, low - 1.6, self.right + 1.0 - self.x0, 1)
+            tap_y = low - 1.1
+            rect("m1", self.x0 - 0.3, tap_y - 0.42, self.right + 0.3, tap_y + 0.42)
+            stub = self.right - 0.1
+            rect("nwell", self.x0 - 0.9, low - 1.9, self.right + 0.9, activ_top + 0.6)
+            self.bottom = low - 1.9
+        else:
+            left_x, right_x = self.x0 - 1.2, self.right + 0.4
+            tap("ptap1", left_x, low - 1.0, right_x - left_x, 0.6)
+            tap("ptap1", left_x, activ_top + 0.6, right_x - left_x, 0.6)
+            for side_x in (left_x, right_x - 0.6):
+                tap("ptap1", side_x, low - 0.1, 0.6, activ_top + 0.3 - low)
+                rect("m1", side_x + 0.17, low - 0.83, side_x + 0.43, activ_top + 1.03)
+                rect("psd", side_x - 0.03, low - 1.03, side_x + 0.63, activ_top + 1.23)
+            tap_y = activ_top + 0.9
+            stub = right_x - 0.3
+            self.bottom = low - 1.0
+        via(stub, tap_y, "Metal1", "Metal2")
+        rect("m2", stub - 0.1, tap_y, stub + 0.1, track_y[self.tap_net])
+        taps[self.tap_net].append(stub)
+        for net, xs in taps.items():
+            track(net, track_y[net], min(xs), max(xs))
+            for tx in xs:
+                via(tx, track_y[net], "Metal2", "Metal3")
+        return self
+
+
+# SWITCH, BIT BUFFERS AND SCHMITT TRIGGER
+# PMOS row in a vdda well, NMOS row in its substrate-tie ring, each device in the
+# same column as its partner. Unused strips of a single-finger device do not exist.
+pmos_row = Row("pmos", "vdda", X0 + 1.0, -47.5)
+pmos_row.add(1, 0.13, 1, ["sense", "inp"], "cal")
+pmos_row.add(1, 0.13, 1, ["tap", "inp"], "calb")
+for bit in BITS[:8]:
+    pmos_row.add(0.15, 0.13, 1, ["vdda", f"bar_{bit}"], f"trim_{bit}")
+    pmos_row.add(0.15, 0.13, 1, ["vdda", f"hold_{bit}"], f"bar_{bit}")
+pmos_row.add(0.3, 0.13, 1, ["vdda", "schmitt_p"], "dec")
+pmos_row.add(0.3, 0.13, 1, ["schmitt_p", "bar_h"], "dec")
+pmos_row.add(0.6, 0.13, 1, ["vss", "schmitt_p"], "bar_h")
+pmos_row.add(0.15, 0.13, 1, ["vdda", "hold_h"], "bar_h")
+pmos_row.add(12, 2, 6, ["vdda", "common", "vdda", "common", "vdda", "common", "vdda"], "vbp", space=2.0)
+pmos_row.build()
+
+nmos_row = Row("nmos", "vss", X0 + 1.0, pmos_row.bottom - 2.5, ring=True)
+nmos_row.add(1, 0.13, 1, ["sense", "inp"], "calb")
+nmos_row.add(1, 0.13, 1, ["tap", "inp"], "cal")
+for bit in BITS[:8]:
+    nmos_row.add(0.15, 0.13, 1, ["vss", f"bar_{bit}"], f"trim_{bit}")
+    nmos_row.add(0.15, 0.13, 1, ["vss", f"hold_{bit}"], f"bar_{bit}")
+nmos_row.add(0.3, 0.13, 1, ["vss", "schmitt_n"], "dec")
+nmos_row.add(0.3, 0.13, 1, ["schmitt_n", "bar_h"], "dec")
+nmos_row.add(0.6, 0.13, 1, ["vdda", "schmitt_n"], "bar_h")
+nmos_row.add(0.15, 0.13, 1, ["vss", "hold_h"], "bar_h")
+nmos_row.build()
+
+# LOADS
+# Diodes and cross-coupled devices alternate a, b, a, b between shorted dummies.
+load_row = Row("nmos", "vss", X0 + 1.0, nmos_row.bottom - 2.5, ring=True)
+load_row.add(3, 1, 1, ["vss", "vss"], "vss")
+load_row.add(3, 1, 1, ["vss", "da"], "da")
+load_row.add(2, 1, 1, ["vss", "db"], "da")
+load_row.add(2, 1, 1, ["vss", "da"], "db")
+load_row.add(3, 1, 1, ["vss", "db"], "db")
+load_row.add(3, 1, 1, ["vss", "vss"], "vss")
+load_row.build()
+
+# INPUT PAIR
+# Common-centroid quad: each input device is two 4 um fingers on a diagonal, in one
+# common well with a shorted dummy at each row end.
+pair_top = Row("pmos", "common", X0 + 1.0, load_row.bottom - 2.5)
+for strips, gate in ((["common"] * 2, "common"), (["common", "da"], "inp"),
+                     (["common", "db"], "inn"), (["common"] * 2, "common")):
+    pair_top.add(4, 2, 1, strips, gate)
+pair_top.build()
+pair_low = Row("pmos", "common", X0 + 1.0, pair_top.bottom - 0.3)
+for strips, gate in ((["common"] * 2, "common"), (["common", "db"], "inn"),
+                     (["common", "da"], "inp"), (["common"] * 2, "common")):
+    pair_low.add(4, 2, 1, strips, gate)
+pair_low.build()
+
+
+# SPINE
+spine_nets = sorted({net for net, *_ in tracks
+                     if net in PORTS or sum(1 for other, *_ in tracks if other == net) > 1})
+rightmost = max(x_to for *_, x_to in tracks)
+spine_x = {net: rightmost + 2.0 + 0.8 * index for index, net in enumerate(spine_nets)}
+for net, y, x_from, x_to in tracks:
+    x_end = spine_x.get(net, x_to)
+    rect("m3", x_from - 0.145, y - 0.12, x_end + 0.145, y + 0.12)
+    if net in spine_x:
+        via(x_end, y, "Metal3", "Metal4")
+for net, x in spine_x.items():
+    ys = [y for other, y, *_ in tracks if other == net]
+    rect("m4", x - 0.15, min(ys) - 0.3, x + 0.15, max(ys) + 0.3)
+    if net in PORTS:
+        y = max(ys)
+        rect("m4pin", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        top.shapes(layout.layer(*LAYERS["m4text"])).insert(pya.Text(net, pya.Trans(nm(x), nm(y))))
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
+print(f"wrote {OUTPUT}: {top.bbox().width() / 1000:.1f} um x {top.bbox().height() / 1000:.1f} um")

@@ -111,3 +111,34 @@ With offsets in tenths of a code and equal lags, rounding toward zero and roundi
 zero both land within 0.7 code of the centre, so the centre check alone could not catch the
 rounding slip. The logic bench also checks that every trim equals round((A + B) / 2), half away
 from zero, from the two edges that the logic found.
+
+Core layout: pSD notch between stacked PMOS
+-------------------------------------------
+
+In each trim column the steering PMOS sits 0.7 um above the trim device. The pSD that each
+PCell draws around its own device left a 0.1 um notch between them (pSD.b asks for 0.31 um).
+The layout script now draws one pSD box over the steering, trim and dump devices of a column.
+
+Core layout: overlapping substrate-tie PCells
+---------------------------------------------
+
+The substrate-tie ring of an NMOS row was first drawn as four ``ptap1`` PCells whose corners
+overlapped. Their contact arrays merged where they crossed into shapes that the deck reads as
+contact bars (CntB.a, CntB.b2, Cnt.b, M1.c1). The side ties now stop 0.3 um short of the top and
+bottom ones, with Metal1 and a pSD box across the gap.
+
+Core layout: minimum areas of via landings
+------------------------------------------
+
+A ``via_stack`` of one cut leaves a Metal1 landing of 0.29 um by 0.21 um and passes Metal2 at the
+same size, under the areas of M1.d (0.09 um2) and M2.d (0.144 um2) wherever no strip or wire
+joins it. Every landing on a narrow strip now gets a 0.29 um by 0.33 um Metal1 pad, and every
+stack from a device to Metal3 a 0.3 um by 0.5 um Metal2 pad.
+
+Core layout: tracks that met in the spine
+-----------------------------------------
+
+With the rows moved to the right of the Metal4 spine, a row's track runs left into the spine
+while an array track at the same height runs right into it, and the two overlapped between
+their spine lines. DRC reported M3.b and LVS found inp, bar_h and others merged. The rows now
+place their tracks clear of every array track's height.

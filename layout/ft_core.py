@@ -104,6 +104,16 @@ def track(net, y, x_from, x_to):
     tracks.append((net, y, x_from, x_to))
 
 
+# Supplies and biases stand between the nets that swing (out, the hysteresis gate and
+# the controls) and the decision nodes and inputs, in the spine and in every channel.
+QUIET = ["vdda", "vss", "vbp", "vbu"]
+SENSITIVE = ["sense", "tap", "inp", "inn", "common", "da", "db"]
+
+
+def rank(net):
+    return 2 if net in SENSITIVE else 1 if net in QUIET else 0
+
+
 # TRIM ARRAY
 # Units sit in columns of PITCH. Band A (vdda well) holds the source and keeper,
 # turned so their 12.5 um channels run vertically; band B the NMOS of the steering
@@ -113,8 +123,10 @@ PITCH = 4.0
 X0 = 0.0
 BITS = ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3", "h"]
 Y_VBU = -8.5
-Y_BAR = {bit: -18.6 - 0.6 * index for index, bit in enumerate(BITS)}
-Y_HOLD = {bit: -25.9 - 0.6 * index for index, bit in enumerate(BITS)}
+# The hysteresis gate lines swing on every decision, so they keep 1.2 um from the
+# static bit lines.
+Y_BAR = {bit: -18.6 - 0.5 * index for index, bit in enumerate(BITS[:8])} | {"h": -23.3}
+Y_HOLD = {bit: -25.9 - 0.5 * index for index, bit in enumerate(BITS[:8])} | {"h": -30.6}
 Y_D = {"p": -33.85, "n": -34.35, "h": -34.35}
 Y_IN = {"p": -35.2, "n": -35.9, "h": -35.9}
 Y_VSS = -41.5
@@ -223,15 +235,21 @@ for net, y in (("vdda", -0.8), ("vss", -24.3), ("common", -43.9)):
     track(net, y, ARRAY_RIGHT + 1.0, ARRAY_RIGHT + 1.0)
 
 # array tracks
-track("vbu", Y_VBU, X0, ARRAY_RIGHT)
+# Each track starts at the first column that uses it and runs right to the spine.
+def first_column(test):
+    return X0 + min(index for index, unit in enumerate(columns) if unit and test(unit)) * PITCH
+
+
+track("vbu", Y_VBU, first_column(lambda unit: True), ARRAY_RIGHT)
 for bit in BITS:
-    track(f"bar_{bit}", Y_BAR[bit], X0, ARRAY_RIGHT)
-    track(f"hold_{bit}", Y_HOLD[bit], X0, ARRAY_RIGHT)
-track("da", Y_D["p"], X0, ARRAY_RIGHT)
-track("db", Y_D["n"], X0, ARRAY_RIGHT)
-track("inp", Y_IN["p"], X0, ARRAY_RIGHT)
-track("inn", Y_IN["n"], X0, ARRAY_RIGHT)
-track("vss", Y_VSS, X0, ARRAY_RIGHT)
+    start = first_column(lambda unit: unit == bit)
+    track(f"bar_{bit}", Y_BAR[bit], start, ARRAY_RIGHT)
+    track(f"hold_{bit}", Y_HOLD[bit], start, ARRAY_RIGHT)
+track("da", Y_D["p"], first_column(lambda unit: unit[0] == "p"), ARRAY_RIGHT)
+track("db", Y_D["n"], first_column(lambda unit: unit[0] != "p"), ARRAY_RIGHT)
+track("inp", Y_IN["p"], first_column(lambda unit: unit[0] == "p"), ARRAY_RIGHT)
+track("inn", Y_IN["n"], first_column(lambda unit: unit[0] != "p"), ARRAY_RIGHT)
+track("vss", Y_VSS, first_column(lambda unit: True), ARRAY_RIGHT)
 
 
 # ROWS
@@ -239,14 +257,14 @@ track("vss", Y_VSS, X0, ARRAY_RIGHT)
 # net. Each strip rises on Metal2 from a via at its top; each gate is strapped under
 # its device to a contact beside it, whose Metal2 rises past the device.
 class Row:
-    def __init__(self, kind, tap_net, x0, y_top, ring=False):
-        self.kind, self.tap_net, self.x0, self.y_top, self.ring = kind, tap_net, x0, y_top, ring
+    def __init__(self, kind, tap_net, ring=False, order=None):
+        self.kind, self.tap_net, self.ring, self.order = kind, tap_net, ring, order
         self.items = []
 
     def add(self, w, l, ng, strips, gate, space=0.0):
         self.items.append((w, l, ng, strips, gate, space))
 
-    def build(self):
+    def nets(self):
         nets = []
         for _, _, _, strips, gate, _ in self.items:
             for net in [*strips, gate]:
@@ -254,8 +272,20 @@ class Row:
                     nets.append(net)
         if self.tap_net not in nets:
             nets.append(self.tap_net)
-        track_y = {net: self.y_top - 0.4 - 0.6 * index for index, net in enumerate(nets)}
-        activ_top = self.y_top - 0.6 * len(nets) - (1.8 if self.ring else 0.8)
+        if self.order:
+            return sorted(nets, key=self.order.index)
+        return sorted(nets, key=rank)
+
+    def build(self, x0, y_top):
+        self.x0, self.y_top = x0, y_top
+        nets = self.nets()
+        track_y, y = {}, self.y_top - 0.4
+        for net in nets:
+            while any(abs(y - other) < 0.55 for other in blocked):
+                y -= 0.1
+            track_y[net] = y
+            y -= 0.6
+        activ_top = min(track_y.values()) - (2.0 if self.ring else 1.0)
         taps = {net: [] for net in nets}
         x = self.x0
         bottoms = []
@@ -310,68 +340,87 @@ class Row:
         return self
 
 
-# SWITCH, BIT BUFFERS AND SCHMITT TRIGGER
-# PMOS row in a vdda well, NMOS row in its substrate-tie ring, each device in the
-# same column as its partner. Unused strips of a single-finger device do not exist.
-pmos_row = Row("pmos", "vdda", X0 + 1.0, -47.5)
-pmos_row.add(1, 0.13, 1, ["sense", "inp"], "cal")
-pmos_row.add(1, 0.13, 1, ["tap", "inp"], "calb")
-for bit in BITS[:8]:
-    pmos_row.add(0.15, 0.13, 1, ["vdda", f"bar_{bit}"], f"trim_{bit}")
-    pmos_row.add(0.15, 0.13, 1, ["vdda", f"hold_{bit}"], f"bar_{bit}")
-pmos_row.add(0.3, 0.13, 1, ["vdda", "schmitt_p"], "dec")
-pmos_row.add(0.3, 0.13, 1, ["schmitt_p", "bar_h"], "dec")
-pmos_row.add(0.6, 0.13, 1, ["vss", "schmitt_p"], "bar_h")
-pmos_row.add(0.15, 0.13, 1, ["vdda", "hold_h"], "bar_h")
-pmos_row.add(12, 2, 6, ["vdda", "common", "vdda", "common", "vdda", "common", "vdda"], "vbp", space=2.0)
-pmos_row.build()
+# SCHMITT TRIGGER, SWITCH AND BIT BUFFERS
+# PMOS rows in vdda wells, NMOS rows in substrate-tie rings, partners in the same
+# order. Each group has its own short channel, because a tall shared channel ran the
+# hysteresis gate lines beside each other and beside dec for some 20 um.
+SCHMITT_ORDER = ["schmitt_p", "schmitt_n", "dec", "vdda", "bar_h", "vss", "hold_h"]
+schmitt_p = Row("pmos", "vdda", order=SCHMITT_ORDER)
+schmitt_p.add(0.3, 0.13, 1, ["vdda", "schmitt_p"], "dec")
+schmitt_p.add(0.3, 0.13, 1, ["schmitt_p", "bar_h"], "dec")
+schmitt_p.add(0.6, 0.13, 1, ["vss", "schmitt_p"], "bar_h")
+schmitt_p.add(0.15, 0.13, 1, ["vdda", "hold_h"], "bar_h")
 
-nmos_row = Row("nmos", "vss", X0 + 1.0, pmos_row.bottom - 2.5, ring=True)
-nmos_row.add(1, 0.13, 1, ["sense", "inp"], "calb")
-nmos_row.add(1, 0.13, 1, ["tap", "inp"], "cal")
+schmitt_n = Row("nmos", "vss", ring=True, order=SCHMITT_ORDER)
+schmitt_n.add(0.3, 0.13, 1, ["vss", "schmitt_n"], "dec")
+schmitt_n.add(0.3, 0.13, 1, ["schmitt_n", "bar_h"], "dec")
+schmitt_n.add(0.6, 0.13, 1, ["vdda", "schmitt_n"], "bar_h")
+schmitt_n.add(0.15, 0.13, 1, ["vss", "hold_h"], "bar_h")
+
+switch_p = Row("pmos", "vdda")
+switch_p.add(1, 0.13, 1, ["sense", "inp"], "cal")
+switch_p.add(1, 0.13, 1, ["tap", "inp"], "calb")
+switch_p.add(12, 2, 6, ["vdda", "common", "vdda", "common", "vdda", "common", "vdda"], "vbp", space=2.0)
+
+switch_n = Row("nmos", "vss", ring=True)
+switch_n.add(1, 0.13, 1, ["sense", "inp"], "calb")
+switch_n.add(1, 0.13, 1, ["tap", "inp"], "cal")
+
+buffer_p = Row("pmos", "vdda")
+buffer_n = Row("nmos", "vss", ring=True)
 for bit in BITS[:8]:
-    nmos_row.add(0.15, 0.13, 1, ["vss", f"bar_{bit}"], f"trim_{bit}")
-    nmos_row.add(0.15, 0.13, 1, ["vss", f"hold_{bit}"], f"bar_{bit}")
-nmos_row.add(0.3, 0.13, 1, ["vss", "schmitt_n"], "dec")
-nmos_row.add(0.3, 0.13, 1, ["schmitt_n", "bar_h"], "dec")
-nmos_row.add(0.6, 0.13, 1, ["vdda", "schmitt_n"], "bar_h")
-nmos_row.add(0.15, 0.13, 1, ["vss", "hold_h"], "bar_h")
-nmos_row.build()
+    buffer_p.add(0.15, 0.13, 1, ["vdda", f"bar_{bit}"], f"trim_{bit}")
+    buffer_p.add(0.15, 0.13, 1, ["vdda", f"hold_{bit}"], f"bar_{bit}")
+    buffer_n.add(0.15, 0.13, 1, ["vss", f"bar_{bit}"], f"trim_{bit}")
+    buffer_n.add(0.15, 0.13, 1, ["vss", f"hold_{bit}"], f"bar_{bit}")
 
 # LOADS
 # Diodes and cross-coupled devices alternate a, b, a, b between shorted dummies.
-load_row = Row("nmos", "vss", X0 + 1.0, nmos_row.bottom - 2.5, ring=True)
+load_row = Row("nmos", "vss", ring=True)
 load_row.add(3, 1, 1, ["vss", "vss"], "vss")
 load_row.add(3, 1, 1, ["vss", "da"], "da")
 load_row.add(2, 1, 1, ["vss", "db"], "da")
 load_row.add(2, 1, 1, ["vss", "da"], "db")
 load_row.add(3, 1, 1, ["vss", "db"], "db")
 load_row.add(3, 1, 1, ["vss", "vss"], "vss")
-load_row.build()
 
 # INPUT PAIR
 # Common-centroid quad: each input device is two 4 um fingers on a diagonal, in one
 # common well with a shorted dummy at each row end.
-pair_top = Row("pmos", "common", X0 + 1.0, load_row.bottom - 2.5)
+pair_top = Row("pmos", "common")
 for strips, gate in ((["common"] * 2, "common"), (["common", "da"], "inp"),
                      (["common", "db"], "inn"), (["common"] * 2, "common")):
     pair_top.add(4, 2, 1, strips, gate)
-pair_top.build()
-pair_low = Row("pmos", "common", X0 + 1.0, pair_top.bottom - 0.3)
+pair_low = Row("pmos", "common")
 for strips, gate in ((["common"] * 2, "common"), (["common", "db"], "inn"),
                      (["common", "da"], "inp"), (["common"] * 2, "common")):
     pair_low.add(4, 2, 1, strips, gate)
-pair_low.build()
 
 
 # SPINE
-spine_nets = sorted({net for net, *_ in tracks
-                     if net in PORTS or sum(1 for other, *_ in tracks if other == net) > 1})
-rightmost = max(x_to for *_, x_to in tracks)
-spine_x = {net: rightmost + 2.0 + 0.8 * index for index, net in enumerate(spine_nets)}
+# The spine stands between the array and the rows, so every track runs only from its
+# own block to its own line.
+rows = [schmitt_p, schmitt_n, switch_p, switch_n, buffer_p, buffer_n, load_row, pair_top, pair_low]
+regions = [{net for net, *_ in tracks}, *[set(row.nets()) for row in rows]]
+spine_nets = sorted({net for region in regions for net in region
+                     if net in PORTS or sum(net in region for region in regions) > 1},
+                    key=lambda net: (rank(net), SENSITIVE.index(net) if net in SENSITIVE else net))
+spine_nets.sort(key=lambda net: ("dec", "bar_h", "hold_h").index(net) + 1 if net in ("dec", "bar_h", "hold_h") else 0)
+spine_x, x = {}, ARRAY_RIGHT + 3.0
+for net in spine_nets:
+    spine_x[net] = x
+    x += 1.6 if net in ("bar_h", "hold_h", "dec", *SENSITIVE) else 0.8
+rows_x = max(spine_x.values()) + 3.0
+# Row tracks keep clear of the array's, since both run into the spine from either side.
+blocked = [y for _, y, *_ in tracks]
+y_top = 0.0
+for row in rows:
+    row.build(rows_x, y_top)
+    y_top = row.bottom - (0.3 if row is pair_top else 2.5)
+
 for net, y, x_from, x_to in tracks:
     x_end = spine_x.get(net, x_to)
-    rect("m3", x_from - 0.145, y - 0.12, x_end + 0.145, y + 0.12)
+    rect("m3", min(x_from, x_end) - 0.145, y - 0.12, max(x_to, x_end) + 0.145, y + 0.12)
     if net in spine_x:
         via(x_end, y, "Metal3", "Metal4")
 for net, x in spine_x.items():

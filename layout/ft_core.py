@@ -123,8 +123,10 @@ PITCH = 4.0
 X0 = 0.0
 BITS = ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3", "h"]
 Y_VBU = -8.5
-# The hysteresis gate lines swing on every decision, so they keep 1.2 um from the
-# static bit lines.
+# The hysteresis gate lines swing on every decision. They rise on Metal2 inside their
+# own column to tracks at the top of band A, clear of every decision node and input,
+# and keep 1.2 um from the static bit lines where they are strapped.
+Y_TOP_H = {"bar_h": -3.0, "hold_h": -3.6}
 Y_BAR = {bit: -18.6 - 0.5 * index for index, bit in enumerate(BITS[:8])} | {"h": -23.3}
 Y_HOLD = {bit: -25.9 - 0.5 * index for index, bit in enumerate(BITS[:8])} | {"h": -30.6}
 Y_D = {"p": -33.85, "n": -34.35, "h": -34.35}
@@ -133,8 +135,8 @@ Y_VSS = -41.5
 
 
 def interleaved_order():
-    """Array positions -15..15, nearest to the middle first: h, p0/n0, then the groups in turn."""
-    order = {0: "h", -1: "p0", 1: "n0"}
+    """Trim units at -15..15 about the middle, p0 and n0 nearest, then the groups in turn."""
+    order = {-1: "p0", 1: "n0"}
     distance = 2
     for bit in (1, 2, 3):
         count = 2 ** bit // 2                 # positions a side for each group
@@ -142,7 +144,7 @@ def interleaved_order():
             for side in ("p", "n"):
                 order[-distance] = order[distance] = f"{side}{bit}"
                 distance += 1
-    return [order[position] for position in range(-15, 16)]
+    return [order[position] for position in range(-15, 16) if position]
 
 
 def unit_column(c, unit):
@@ -175,9 +177,15 @@ def unit_column(c, unit):
         rect("m1", c + 0.67, -24.3, c + 1.34, -16.3)
     else:
         y = Y_BAR[unit]
+        x = c + (2.55 if unit == "h" else 2.0)
         rect("poly", c + 0.905, y - 0.1, c + 1.105, gate[1] + 0.05)
-        rect("poly", c + 0.905, y - 0.1, c + 2.15, y + 0.1)
-        via(c + 2.0, y, "GatPoly", "Metal3")
+        rect("poly", c + 0.905, y - 0.1, x + 0.15, y + 0.1)
+        if unit == "h":
+            via(x, y, "GatPoly", "Metal2")
+            rect("m2", x - 0.1, y, x + 0.1, Y_TOP_H["bar_h"])
+            via(x, Y_TOP_H["bar_h"], "Metal2", "Metal3")
+        else:
+            via(x, y, "GatPoly", "Metal3")
         via(c + 0.75, -16.95, "Metal1", "Metal2")
         rect("m1", c + 1.18, -17.05, c + 3.745, -16.85)
         via(c + 3.6, -16.95, "Metal1", "Metal2")
@@ -200,9 +208,15 @@ def unit_column(c, unit):
         rect("m1", c + 2.97, -43.5, c + 3.13, -33.6)
     else:
         y = Y_HOLD[unit]
+        x = c + (3.1 if unit == "h" else 2.0)
         rect("poly", c + 0.905, gate[3] - 0.05, c + 1.105, y + 0.1)
-        rect("poly", c + 0.905, y - 0.1, c + 2.15, y + 0.1)
-        via(c + 2.0, y, "GatPoly", "Metal3")
+        rect("poly", c + 0.905, y - 0.1, x + 0.15, y + 0.1)
+        if unit == "h":
+            via(x, y, "GatPoly", "Metal2")
+            rect("m2", x - 0.1, y, x + 0.1, Y_TOP_H["hold_h"])
+            via(x, Y_TOP_H["hold_h"], "Metal2", "Metal3")
+        else:
+            via(x, y, "GatPoly", "Metal3")
         via(c + 0.75, -32.15, "Metal1", "Metal2")
         rect("m1", c + 1.18, -32.25, c + 3.745, -32.05)
         via(c + 3.6, -32.15, "Metal1", "Metal2")
@@ -216,14 +230,19 @@ def unit_column(c, unit):
         rect("m2", c + 3.5, -37.0, c + 3.7, -14.95)       # sd
 
 
-columns = [None] + interleaved_order() + [None]
+# The hysteresis unit closes the array next to the spine. In the middle its gate
+# lines ran 70 um over the common well and beside the da track, and the kick through
+# about 1 fF to each turned the band negative on the extracted core.
+columns = [None] + interleaved_order() + ["h", None]
 for index, unit in enumerate(columns):
     unit_column(X0 + index * PITCH, unit)
 ARRAY_RIGHT = X0 + len(columns) * PITCH
 
 # wells and ties of the array
 rect("nwell", X0 - 0.8, -15.5, ARRAY_RIGHT + 1.5, 0.0)
-rect("nwell", X0 - 0.8, -44.7, ARRAY_RIGHT + 1.5, -25.3)
+# The common well starts under the steering PMOS, so the hold lines above it face the
+# substrate and not the pair's source node.
+rect("nwell", X0 - 0.8, -44.7, ARRAY_RIGHT + 1.5, -31.0)
 tap("ntap1", X0 - 0.5, -1.3, ARRAY_RIGHT + 1.5 - X0, 1)
 rect("m1", X0 - 0.3, -1.22, ARRAY_RIGHT + 1.3, -0.38)
 tap("ptap1", X0 - 0.5, -24.6, ARRAY_RIGHT + 1.5 - X0, 0.6)
@@ -241,10 +260,13 @@ def first_column(test):
 
 
 track("vbu", Y_VBU, first_column(lambda unit: True), ARRAY_RIGHT)
-for bit in BITS:
+for bit in BITS[:8]:
     start = first_column(lambda unit: unit == bit)
     track(f"bar_{bit}", Y_BAR[bit], start, ARRAY_RIGHT)
     track(f"hold_{bit}", Y_HOLD[bit], start, ARRAY_RIGHT)
+start = first_column(lambda unit: unit == "h")
+track("bar_h", Y_TOP_H["bar_h"], start + 2.55, ARRAY_RIGHT)
+track("hold_h", Y_TOP_H["hold_h"], start + 3.1, ARRAY_RIGHT)
 track("da", Y_D["p"], first_column(lambda unit: unit[0] == "p"), ARRAY_RIGHT)
 track("db", Y_D["n"], first_column(lambda unit: unit[0] != "p"), ARRAY_RIGHT)
 track("inp", Y_IN["p"], first_column(lambda unit: unit[0] == "p"), ARRAY_RIGHT)
@@ -344,7 +366,7 @@ class Row:
 # PMOS rows in vdda wells, NMOS rows in substrate-tie rings, partners in the same
 # order. Each group has its own short channel, because a tall shared channel ran the
 # hysteresis gate lines beside each other and beside dec for some 20 um.
-SCHMITT_ORDER = ["schmitt_p", "schmitt_n", "dec", "vdda", "bar_h", "vss", "hold_h"]
+SCHMITT_ORDER = ["bar_h", "vdda", "hold_h", "vss", "dec", "schmitt_p", "schmitt_n"]
 schmitt_p = Row("pmos", "vdda", order=SCHMITT_ORDER)
 schmitt_p.add(0.3, 0.13, 1, ["vdda", "schmitt_p"], "dec")
 schmitt_p.add(0.3, 0.13, 1, ["schmitt_p", "bar_h"], "dec")
@@ -400,12 +422,14 @@ for strips, gate in ((["common"] * 2, "common"), (["common", "db"], "inn"),
 # SPINE
 # The spine stands between the array and the rows, so every track runs only from its
 # own block to its own line.
+# The Schmitt rows stand side by side at the top, level with the array's hysteresis
+# lines, so the spine lines of dec, bar_h and hold_h are short and cross nothing.
 rows = [schmitt_p, schmitt_n, switch_p, switch_n, buffer_p, buffer_n, load_row, pair_top, pair_low]
 regions = [{net for net, *_ in tracks}, *[set(row.nets()) for row in rows]]
 spine_nets = sorted({net for region in regions for net in region
                      if net in PORTS or sum(net in region for region in regions) > 1},
                     key=lambda net: (rank(net), SENSITIVE.index(net) if net in SENSITIVE else net))
-spine_nets.sort(key=lambda net: ("dec", "bar_h", "hold_h").index(net) + 1 if net in ("dec", "bar_h", "hold_h") else 0)
+spine_nets.sort(key=lambda net: net not in ("hold_h", "bar_h", "dec"))
 spine_x, x = {}, ARRAY_RIGHT + 3.0
 for net in spine_nets:
     spine_x[net] = x
@@ -413,8 +437,10 @@ for net in spine_nets:
 rows_x = max(spine_x.values()) + 3.0
 # Row tracks keep clear of the array's, since both run into the spine from either side.
 blocked = [y for _, y, *_ in tracks]
-y_top = 0.0
-for row in rows:
+schmitt_p.build(rows_x, 0.0)
+schmitt_n.build(schmitt_p.right + 3.0, 0.0)
+y_top = min(schmitt_p.bottom, schmitt_n.bottom) - 2.5
+for row in rows[2:]:
     row.build(rows_x, y_top)
     y_top = row.bottom - (0.3 if row is pair_top else 2.5)
 

@@ -11,7 +11,7 @@ OUTPUT = "build/layout/ft_core.gds"
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "m1": (8, 0), "m2": (10, 0), "m3": (30, 0),
-    "m4": (50, 0), "m4pin": (50, 2), "m4text": (50, 25), "nwell": (31, 0), "psd": (14, 0),
+    "m3pin": (30, 2), "m3text": (30, 25), "m4": (50, 0), "m4pin": (50, 2), "m4text": (50, 25), "nwell": (31, 0), "psd": (14, 0),
 }
 
 layout = pya.Layout()
@@ -123,10 +123,8 @@ PITCH = 4.0
 X0 = 0.0
 BITS = ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3", "h"]
 Y_VBU = -8.5
-# The hysteresis gate lines swing on every decision. They rise on Metal2 inside their
-# own column to tracks at the top of band A, clear of every decision node and input,
-# and keep 1.2 um from the static bit lines where they are strapped.
-Y_TOP_H = {"bar_h": -3.0, "hold_h": -3.6}
+# The hysteresis gate lines swing on every decision, so they keep 1.2 um from the
+# static bit lines.
 Y_BAR = {bit: -18.6 - 0.5 * index for index, bit in enumerate(BITS[:8])} | {"h": -23.3}
 Y_HOLD = {bit: -25.9 - 0.5 * index for index, bit in enumerate(BITS[:8])} | {"h": -30.6}
 Y_D = {"p": -33.85, "n": -34.35, "h": -34.35}
@@ -177,15 +175,9 @@ def unit_column(c, unit):
         rect("m1", c + 0.67, -24.3, c + 1.34, -16.3)
     else:
         y = Y_BAR[unit]
-        x = c + (2.55 if unit == "h" else 2.0)
         rect("poly", c + 0.905, y - 0.1, c + 1.105, gate[1] + 0.05)
-        rect("poly", c + 0.905, y - 0.1, x + 0.15, y + 0.1)
-        if unit == "h":
-            via(x, y, "GatPoly", "Metal2")
-            rect("m2", x - 0.1, y, x + 0.1, Y_TOP_H["bar_h"])
-            via(x, Y_TOP_H["bar_h"], "Metal2", "Metal3")
-        else:
-            via(x, y, "GatPoly", "Metal3")
+        rect("poly", c + 0.905, y - 0.1, c + 2.15, y + 0.1)
+        via(c + 2.0, y, "GatPoly", "Metal3")
         via(c + 0.75, -16.95, "Metal1", "Metal2")
         rect("m1", c + 1.18, -17.05, c + 3.745, -16.85)
         via(c + 3.6, -16.95, "Metal1", "Metal2")
@@ -208,15 +200,9 @@ def unit_column(c, unit):
         rect("m1", c + 2.97, -43.5, c + 3.13, -33.6)
     else:
         y = Y_HOLD[unit]
-        x = c + (3.1 if unit == "h" else 2.0)
         rect("poly", c + 0.905, gate[3] - 0.05, c + 1.105, y + 0.1)
-        rect("poly", c + 0.905, y - 0.1, x + 0.15, y + 0.1)
-        if unit == "h":
-            via(x, y, "GatPoly", "Metal2")
-            rect("m2", x - 0.1, y, x + 0.1, Y_TOP_H["hold_h"])
-            via(x, Y_TOP_H["hold_h"], "Metal2", "Metal3")
-        else:
-            via(x, y, "GatPoly", "Metal3")
+        rect("poly", c + 0.905, y - 0.1, c + 2.15, y + 0.1)
+        via(c + 2.0, y, "GatPoly", "Metal3")
         via(c + 0.75, -32.15, "Metal1", "Metal2")
         rect("m1", c + 1.18, -32.25, c + 3.745, -32.05)
         via(c + 3.6, -32.15, "Metal1", "Metal2")
@@ -259,14 +245,19 @@ def first_column(test):
     return X0 + min(index for index, unit in enumerate(columns) if unit and test(unit)) * PITCH
 
 
-track("vbu", Y_VBU, first_column(lambda unit: True), ARRAY_RIGHT)
+# vbu serves the array alone, so it stops at the last unit and carries its own label
+# there instead of a spine line that every hysteresis line would cross.
+track("vbu", Y_VBU, first_column(lambda unit: True), first_column(lambda unit: unit == "h") + 1.8)
 for bit in BITS[:8]:
     start = first_column(lambda unit: unit == bit)
     track(f"bar_{bit}", Y_BAR[bit], start, ARRAY_RIGHT)
     track(f"hold_{bit}", Y_HOLD[bit], start, ARRAY_RIGHT)
 start = first_column(lambda unit: unit == "h")
-track("bar_h", Y_TOP_H["bar_h"], start + 2.55, ARRAY_RIGHT)
-track("hold_h", Y_TOP_H["hold_h"], start + 3.1, ARRAY_RIGHT)
+track("bar_h", Y_BAR["h"], start, ARRAY_RIGHT)
+track("hold_h", Y_HOLD["h"], start, ARRAY_RIGHT)
+# A quarter of a femtofarad from hold_h to da or to the common well was enough to close
+# the hysteresis band on the extracted chain, so a vss line runs between them.
+track("vss", -31.55, start, ARRAY_RIGHT)
 track("da", Y_D["p"], first_column(lambda unit: unit[0] == "p"), ARRAY_RIGHT)
 track("db", Y_D["n"], first_column(lambda unit: unit[0] != "p"), ARRAY_RIGHT)
 track("inp", Y_IN["p"], first_column(lambda unit: unit[0] == "p"), ARRAY_RIGHT)
@@ -427,7 +418,7 @@ for strips, gate in ((["common"] * 2, "common"), (["common", "db"], "inn"),
 rows = [schmitt_p, schmitt_n, switch_p, switch_n, buffer_p, buffer_n, load_row, pair_top, pair_low]
 regions = [{net for net, *_ in tracks}, *[set(row.nets()) for row in rows]]
 spine_nets = sorted({net for region in regions for net in region
-                     if net in PORTS or sum(net in region for region in regions) > 1},
+                     if net != "vbu" and (net in PORTS or sum(net in region for region in regions) > 1)},
                     key=lambda net: (rank(net), SENSITIVE.index(net) if net in SENSITIVE else net))
 spine_nets.sort(key=lambda net: net not in ("hold_h", "bar_h", "dec"))
 spine_x, x = {}, ARRAY_RIGHT + 3.0
@@ -449,6 +440,9 @@ for net, y, x_from, x_to in tracks:
     rect("m3", min(x_from, x_end) - 0.145, y - 0.12, max(x_to, x_end) + 0.145, y + 0.12)
     if net in spine_x:
         via(x_end, y, "Metal3", "Metal4")
+vbu_x = first_column(lambda unit: unit == "h") + 1.8
+rect("m3pin", vbu_x - 0.14, Y_VBU - 0.1, vbu_x + 0.14, Y_VBU + 0.1)
+top.shapes(layout.layer(*LAYERS["m3text"])).insert(pya.Text("vbu", pya.Trans(nm(vbu_x), nm(Y_VBU))))
 for net, x in spine_x.items():
     ys = [y for other, y, *_ in tracks if other == net]
     rect("m4", x - 0.15, min(ys) - 0.3, x + 0.15, max(ys) + 0.3)

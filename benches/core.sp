@@ -56,7 +56,9 @@ let x = v(tap)[length(v(tap)) - 1]
 set vtap = "$&x"
 
 * TRIP POINTS
-* A core that never trips prints 1e12 ns instead of failing a measure.
+* A core that never trips prints 1e12 ns instead of failing a measure. The band between
+* the two trip points is printed too, because a kick from the hysteresis gate lines can
+* close it on the drawn core while the delay stays short.
 let lo = $vtap - 15m
 let hi = $vtap + 15m
 let t2 = 10u + 30m / $rate
@@ -68,6 +70,7 @@ let lowest = vecmin(v(out))
 if (highest lt $vhalf) or (lowest gt $vhalf)
   echo "trip none: out stayed between $&lowest and $&highest"
   echo "delay_ns = 1e12"
+  echo "hysteresis_mv = 0"
   quit
 end
 let vd = v(sense) - v(tap)
@@ -77,7 +80,8 @@ let x = up
 set up = "$&x"
 let x = down
 set down = "$&x"
-echo "trip up=$up down=$down"
+let x = 1000 * ($up - $down)
+echo "hysteresis_mv = $&x"
 
 * STEP
 * The delay counts from the bench source, halfway through its 1 ns edge.

@@ -142,3 +142,33 @@ With the rows moved to the right of the Metal4 spine, a row's track runs left in
 while an array track at the same height runs right into it, and the two overlapped between
 their spine lines. DRC reported M3.b and LVS found inp, bar_h and others merged. The rows now
 place their tracks clear of every array track's height.
+
+Hysteresis lost to the gate lines of the hysteresis unit
+--------------------------------------------------------
+
+On the first extracted core the hysteresis band at typical fell from 1.79 mV (schematic) to
+0.98 mV in the core bench, and in later layouts to zero or below, in the delay bench too. With
+no band, the one-step decision of the delay bench never settled. Dropping the extracted
+capacitors a group at a time, with the ramp of the delay bench alone, found the cause. A
+coupling of 0.19 fF from ``hold_h`` to ``da`` and 0.22 fF from ``hold_h`` to ``common`` was
+enough to close the band, and with those two removed it came back to 1.82 mV. When ``out``
+rises, the edge on ``hold_h`` kicks the pair before the unit's own current has moved, so the
+comparator flips back at the trip point. Earlier layouts had larger couplings of the same kind,
+from 70 um of hysteresis lines running along the array over the common well, from spine lines
+that crossed the tracks of the array and the rows, from a tall shared channel in the rows, and
+from a ``hold_h`` riser beside the unit's own ``sd_h`` line.
+
+The layout now keeps these lines short and away from the analog nets:
+
+- the hysteresis unit closes the array next to the spine, so its lines run about 13 um to it;
+- the Schmitt trigger and its buffer have their own rows, side by side at the top, and the
+  spine lines of ``dec``, ``bar_h`` and ``hold_h`` are the first three, 1.6 um apart, and cross
+  only static bit lines and vss;
+- ``vbu`` stops in the array and carries its own label there;
+- the common well starts under the steering PMOS, so the hold lines face the substrate;
+- a vss line runs between ``hold_h`` and the ``da`` track.
+
+What is left from these nets to any analog node is 0.15 fF, and the band on the extracted core
+is 1.82 mV in the delay bench at typical and 1.99 mV in the core bench at fast_hot, the same as
+the schematic. The circuit itself is still this sensitive, so any later layout change near
+these lines must be checked against the band.

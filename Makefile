@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout test pytest signoff demo clean
+.PHONY: all build layout layout-picture test pytest signoff demo clean
 
 all: build
 
@@ -15,6 +15,10 @@ build: cosim layout
 
 layout:
 	klayout -b -r layout/ft_core.py
+
+# doc/ft_core_layout.png is generated from the built GDS by this target
+layout-picture: layout
+	klayout -zz -r layout/plot.py
 
 # TESTS
 pytest:

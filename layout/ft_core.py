@@ -10,8 +10,9 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 OUTPUT = "build/layout/ft_core.gds"
 
 LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "m1": (8, 0), "m2": (10, 0), "m3": (30, 0),
-    "m3pin": (30, 2), "m3text": (30, 25), "m4": (50, 0), "m4pin": (50, 2), "m4text": (50, 25), "nwell": (31, 0), "psd": (14, 0),
+    "activ": (1, 0), "poly": (5, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m3pin": (30, 2), "m3text": (30, 25),
+    "m4": (50, 0), "m4pin": (50, 2), "m4text": (50, 25),
 }
 
 layout = pya.Layout()
@@ -61,7 +62,7 @@ class Device:
         boxes = shapes_of(self.cell, trans, "activ")
         self.activ = (min(b[0] for b in boxes), min(b[1] for b in boxes),
                       max(b[2] for b in boxes), max(b[3] for b in boxes))
-        strips = [b for b in shapes_of(self.cell, trans, "m1")]
+        strips = shapes_of(self.cell, trans, "m1")
         self.strips = sorted({b for b in strips if not any(o != b and o[0] <= b[0] and o[1] <= b[1]
                                                            and o[2] >= b[2] and o[3] >= b[3] for o in strips)})
         self.gates = shapes_of(self.cell, trans, "poly")
@@ -69,10 +70,6 @@ class Device:
     def strip_x(self, index):
         box = self.strips[index]
         return (box[0] + box[2]) / 2
-
-    def strip_y(self, index):
-        box = self.strips[index]
-        return (box[1] + box[3]) / 2
 
 
 def via(x, y, bottom, top_layer):
@@ -93,7 +90,8 @@ def tap(kind, x, y, width, height):
 
 # NETS ON METAL3 AND THE METAL4 SPINE
 # Every horizontal Metal3 track carries one net. A net drawn in more than one place
-# runs its tracks to its own vertical Metal4 line at the right-hand side.
+# runs its tracks to its own vertical Metal4 line in the spine, which stands between
+# the array and the rows.
 tracks = []        # (net, y, x_from, x_to)
 PORTS = ["vdda", "vss", "vbp", "vbu", "sense", "tap", "inn", "cal", "calb",
          "trim_p0", "trim_p1", "trim_p2", "trim_p3", "trim_n0", "trim_n1", "trim_n2", "trim_n3",
@@ -138,7 +136,7 @@ def interleaved_order():
     distance = 2
     for bit in (1, 2, 3):
         count = 2 ** bit // 2                 # positions a side for each group
-        for step in range(count):
+        for _ in range(count):
             for side in ("p", "n"):
                 order[-distance] = order[distance] = f"{side}{bit}"
                 distance += 1
@@ -305,7 +303,7 @@ class Row:
         for w, l, ng, strips, gate, space in self.items:
             x += space
             device = Device(self.kind, w, l, ng, x, activ_top - w / ng)
-            left, bottom, right, _ = device.activ
+            _, bottom, right, _ = device.activ
             bottoms.append(bottom)
             assert len(device.strips) == len(strips), (strips, device.strips)
             for index, net in enumerate(strips):
@@ -411,10 +409,9 @@ for strips, gate in ((["common"] * 2, "common"), (["common", "db"], "inn"),
 
 
 # SPINE
-# The spine stands between the array and the rows, so every track runs only from its
-# own block to its own line.
-# The Schmitt rows stand side by side at the top, level with the array's hysteresis
-# lines, so the spine lines of dec, bar_h and hold_h are short and cross nothing.
+# dec, bar_h and hold_h take the first spine lines, next to the array, so no row track
+# crosses them. The Schmitt rows stand side by side at the top, and these lines cross
+# only static bit lines and vss on their way down to the hysteresis unit.
 rows = [schmitt_p, schmitt_n, switch_p, switch_n, buffer_p, buffer_n, load_row, pair_top, pair_low]
 regions = [{net for net, *_ in tracks}, *[set(row.nets()) for row in rows]]
 spine_nets = sorted({net for region in regions for net in region

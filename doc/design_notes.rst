@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each note is a design failure met while the first cut was built, with its cause and the fix.
-Figures are from the schematics at the corner named.
+The last note records what the extracted core costs in speed and in run time. Figures are from
+the schematics at the corner named, except where a note names the extracted core.
 
 Bias input cascode compliance
 -----------------------------
@@ -168,7 +169,73 @@ The layout now keeps these lines short and away from the analog nets:
 - the common well starts under the steering PMOS, so the hold lines face the substrate;
 - a vss line runs between ``hold_h`` and the ``da`` track.
 
-What is left from these nets to any analog node is 0.15 fF, and the band on the extracted core
-is 1.82 mV in the delay bench at typical and 1.99 mV in the core bench at fast_hot, the same as
-the schematic. The circuit itself is still this sensitive, so any later layout change near
-these lines must be checked against the band.
+At commit 6347991 what is left from ``hold_h`` to any analog node is 0.15 fF in the extracted
+netlist, most of it (0.14 fF) to ``common``. The band on the extracted core is then 1.82 mV in
+the delay bench at typical, against 1.82 mV with the schematic core, and 1.57 mV, 1.79 mV and
+1.99 mV in the core bench at slow_cold, typical and fast_hot. The circuit itself is still this
+sensitive, so any later layout change near these lines must be checked against the band.
+
+Extracted core against its schematic
+------------------------------------
+
+We ran the delay bench at typical on commit 6347991 once with the extracted core and once with
+its schematic (``signoff sim --schematic``). The schematic core no longer carries estimated wire
+loads, and the bias, DAC and output stage are schematics in both runs. Magic extracts 1351 fF of
+wiring capacitance in the core (the ``ft_core.wiring_fF`` figure of the sign-off).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (delay bench, typical)
+     - Schematic core
+     - Extracted core
+   * - ``delay_ns``, 10 mV overdrive
+     - 36.67 ns
+     - 43.48 ns
+   * - ``delay_step_ns``, one step
+     - 68.58 ns
+     - 75.61 ns
+   * - ``delay_small_ns``, 0.03 step
+     - 276.0 ns
+     - 281.6 ns
+   * - Band, ``up`` minus ``down``
+     - 1.822 mV
+     - 1.823 mV
+   * - CPU time
+     - 45.0 s
+     - 54.5 s
+
+The extracted core is 19% slower at 10 mV of overdrive, and the run takes 21% more CPU time.
+At slow_cold and fast_hot the extracted core gives 43.94 ns and 45.29 ns at 10 mV and 75.75 ns
+and 83.57 ns at one step (102 s of CPU for both corners), so the delay row keeps a wide margin
+at every corner. The core bench on the same commit gives 40.80 ns with the extracted core and
+34.01 ns with its schematic at typical, with bands of 1.79 mV in both, in 20.4 s and 14.6 s of
+CPU.
+
+The residual bench at typical with two mismatch draws took 845 s of CPU with the extracted core
+and 652 s with its schematic, 30% more. A draw costs about 7 minutes of CPU extracted, far beyond
+two core-minutes, because of the 2 ms of slow ramps. The bench was not changed here. Note that a
+sample number does not give the same draw in both views, because the extracted netlist names and
+orders its devices differently, so each device gets another mismatch value. The calibrated codes
+show it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Residual bench, typical
+     - Schematic core
+     - Extracted core
+   * - Sample 1, code and residual
+     - 1, 0.431 mV
+     - -5, 0.744 mV
+   * - Sample 2, code and residual
+     - 7, 0.648 mV
+     - -3, 0.069 mV
+   * - Band in the same runs
+     - 1.77 to 1.79 mV
+     - 1.70 to 1.74 mV
+
+Both views meet the 1.5 mV residual row on these draws. The extracted sample 1 sits 6 uV under
+the 0.75 mV stretch row at typical. Every CPU time above is the user time of the whole
+``signoff sim`` command, which includes netlisting and, for the extracted core, about a second
+of extraction. Each ran on one core, except the two-corner delay run, which used two.

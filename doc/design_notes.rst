@@ -236,6 +236,15 @@ show it:
      - 1.70 to 1.74 mV
 
 Both views meet the 1.5 mV residual row on these draws. The extracted sample 1 sits 6 uV under
-the 0.75 mV stretch row at typical. Every CPU time above is the user time of the whole
-``signoff sim`` command, which includes netlisting and, for the extracted core, about a second
-of extraction. Each ran on one core, except the two-corner delay run, which used two.
+the 0.75 mV stretch row at typical.
+
+The trim bench with the extracted core, on commit ff264eb (the same circuits and layout as
+6347991), meets every trim row at the three corners. The band is 1.018, 1.034 and 1.020 steps
+at typical, slow_cold and fast_hot, and no output flips at the carry. The smallest step at
+slow_cold is 1.496 mV, the largest at fast_hot 2.012 mV, and the correction at slow_cold is
+22.57 mV at code +15 and 22.77 mV at code -15. The three corners took 1221 s of CPU, about
+400 s a corner.
+
+Every CPU time above is the user time of the whole ``signoff sim`` command, which includes
+netlisting and, for the extracted core, about a second of extraction. Runs of one corner used
+one core, and runs of several corners used two.

@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each note is a design failure met while the first cut was built, with its cause and the fix.
-Figures are from the schematics at the corner named.
+The last note records what the extracted core costs in speed and in run time. Figures are from
+the schematics at the corner named, except where a note names the extracted core.
 
 Bias input cascode compliance
 -----------------------------
@@ -111,3 +112,139 @@ With offsets in tenths of a code and equal lags, rounding toward zero and roundi
 zero both land within 0.7 code of the centre, so the centre check alone could not catch the
 rounding slip. The logic bench also checks that every trim equals round((A + B) / 2), half away
 from zero, from the two edges that the logic found.
+
+Core layout: pSD notch between stacked PMOS
+-------------------------------------------
+
+In each trim column the steering PMOS sits 0.7 um above the trim device. The pSD that each
+PCell draws around its own device left a 0.1 um notch between them (pSD.b asks for 0.31 um).
+The layout script now draws one pSD box over the steering, trim and dump devices of a column.
+
+Core layout: overlapping substrate-tie PCells
+---------------------------------------------
+
+The substrate-tie ring of an NMOS row was first drawn as four ``ptap1`` PCells whose corners
+overlapped. Their contact arrays merged where they crossed into shapes that the deck reads as
+contact bars (CntB.a, CntB.b2, Cnt.b, M1.c1). The side ties now stop 0.3 um short of the top and
+bottom ones, with Metal1 and a pSD box across the gap.
+
+Core layout: minimum areas of via landings
+------------------------------------------
+
+A ``via_stack`` of one cut leaves a Metal1 landing of 0.29 um by 0.21 um and passes Metal2 at the
+same size, under the areas of M1.d (0.09 um2) and M2.d (0.144 um2) wherever no strip or wire
+joins it. Every landing on a narrow strip now gets a 0.29 um by 0.33 um Metal1 pad, and every
+stack from a device to Metal3 a 0.3 um by 0.5 um Metal2 pad.
+
+Core layout: tracks that met in the spine
+-----------------------------------------
+
+With the rows moved to the right of the Metal4 spine, a row's track runs left into the spine
+while an array track at the same height runs right into it, and the two overlapped between
+their spine lines. DRC reported M3.b and LVS found inp, bar_h and others merged. The rows now
+place their tracks clear of every array track's height.
+
+Hysteresis lost to the gate lines of the hysteresis unit
+--------------------------------------------------------
+
+On the first extracted core the hysteresis band at typical fell from 1.79 mV (schematic) to
+0.98 mV in the core bench, and in later layouts to zero or below, in the delay bench too. With
+no band, the one-step decision of the delay bench never settled. Dropping the extracted
+capacitors a group at a time, with the ramp of the delay bench alone, found the cause. A
+coupling of 0.19 fF from ``hold_h`` to ``da`` and 0.22 fF from ``hold_h`` to ``common`` was
+enough to close the band, and with those two removed it came back to 1.82 mV. When ``out``
+rises, the edge on ``hold_h`` kicks the pair before the unit's own current has moved, so the
+comparator flips back at the trip point. Earlier layouts had larger couplings of the same kind,
+from 70 um of hysteresis lines running along the array over the common well, from spine lines
+that crossed the tracks of the array and the rows, from a tall shared channel in the rows, and
+from a ``hold_h`` riser beside the unit's own ``sd_h`` line.
+
+The layout now keeps these lines short and away from the analog nets:
+
+- the hysteresis unit closes the array next to the spine, so its lines run about 13 um to it;
+- the Schmitt trigger and its buffer have their own rows, side by side at the top, and the
+  spine lines of ``dec``, ``bar_h`` and ``hold_h`` are the first three, 1.6 um apart, and cross
+  only static bit lines and vss;
+- ``vbu`` stops in the array and carries its own label there;
+- the common well starts under the steering PMOS, so the hold lines face the substrate;
+- a vss line runs between ``hold_h`` and the ``da`` track.
+
+At commit 6347991 what is left from ``hold_h`` to any analog node is 0.15 fF in the extracted
+netlist, most of it (0.14 fF) to ``common``. The band on the extracted core is then 1.82 mV in
+the delay bench at typical, against 1.82 mV with the schematic core, and 1.57 mV, 1.79 mV and
+1.99 mV in the core bench at slow_cold, typical and fast_hot. The circuit itself is still this
+sensitive, so any later layout change near these lines must be checked against the band.
+
+Extracted core against its schematic
+------------------------------------
+
+We ran the delay bench at typical on commit 6347991 once with the extracted core and once with
+its schematic (``signoff sim --schematic``). The schematic core no longer carries estimated wire
+loads, and the bias, DAC and output stage are schematics in both runs. Magic extracts 1351 fF of
+wiring capacitance in the core (the ``ft_core.wiring_fF`` figure of the sign-off).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (delay bench, typical)
+     - Schematic core
+     - Extracted core
+   * - ``delay_ns``, 10 mV overdrive
+     - 36.67 ns
+     - 43.48 ns
+   * - ``delay_step_ns``, one step
+     - 68.58 ns
+     - 75.61 ns
+   * - ``delay_small_ns``, 0.03 step
+     - 276.0 ns
+     - 281.6 ns
+   * - Band, ``up`` minus ``down``
+     - 1.822 mV
+     - 1.823 mV
+   * - CPU time
+     - 45.0 s
+     - 54.5 s
+
+The extracted core is 19% slower at 10 mV of overdrive, and the run takes 21% more CPU time.
+At slow_cold and fast_hot the extracted core gives 43.94 ns and 45.29 ns at 10 mV and 75.75 ns
+and 83.57 ns at one step (102 s of CPU for both corners), so the delay row keeps a wide margin
+at every corner. The core bench on the same commit gives 40.80 ns with the extracted core and
+34.01 ns with its schematic at typical, with bands of 1.79 mV in both, in 20.4 s and 14.6 s of
+CPU.
+
+The residual bench at typical with two mismatch draws took 845 s of CPU with the extracted core
+and 652 s with its schematic, 30% more. A draw costs about 7 minutes of CPU extracted, far beyond
+two core-minutes, because of the 2 ms of slow ramps. The bench was not changed here. Note that a
+sample number does not give the same draw in both views, because the extracted netlist names and
+orders its devices differently, so each device gets another mismatch value. The calibrated codes
+show it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Residual bench, typical
+     - Schematic core
+     - Extracted core
+   * - Sample 1, code and residual
+     - 1, 0.431 mV
+     - -5, 0.744 mV
+   * - Sample 2, code and residual
+     - 7, 0.648 mV
+     - -3, 0.069 mV
+   * - Band in the same runs
+     - 1.77 to 1.79 mV
+     - 1.70 to 1.74 mV
+
+Both views meet the 1.5 mV residual row on these draws. The extracted sample 1 sits 6 uV under
+the 0.75 mV stretch row at typical.
+
+The trim bench with the extracted core, on commit ff264eb (the same circuits and layout as
+6347991), meets every trim row at the three corners. The band is 1.018, 1.034 and 1.020 steps
+at typical, slow_cold and fast_hot, and no output flips at the carry. The smallest step at
+slow_cold is 1.496 mV, the largest at fast_hot 2.012 mV, and the correction at slow_cold is
+22.57 mV at code +15 and 22.77 mV at code -15. The three corners took 1221 s of CPU, about
+400 s a corner.
+
+Every CPU time above is the user time of the whole ``signoff sim`` command, which includes
+netlisting and, for the extracted core, about a second of extraction. Runs of one corner used
+one core, and runs of several corners used two.

@@ -111,3 +111,30 @@ With offsets in tenths of a code and equal lags, rounding toward zero and roundi
 zero both land within 0.7 code of the centre, so the centre check alone could not catch the
 rounding slip. The logic bench also checks that every trim equals round((A + B) / 2), half away
 from zero, from the two edges that the logic found.
+
+Trim step drift over temperature
+--------------------------------
+
+With the unit sources on ``vbp``, the unit current is a copy of the bench current, so the step
+follows 1/gm of the pair. We measured this with the drift bench before the step bias went in
+(first cut, ``vbu`` tied to ``vbp``, nominal draw, schematic). A code is kept at one end of the
+temperature range with 15 mV injected between ``tap`` and ``inn``, and its band centre is read at
+the other end, both ways and with both signs.
+
+============  ============  ==========  ==================  ================
+Corner        drift (mV)    step ratio  step at -40 C (mV)  step at 95 C (mV)
+============  ============  ==========  ==================  ================
+typical       5.50          1.310       1.527               2.000
+slow_cold     5.30          1.312       1.543               2.025
+fast_hot      5.65          1.317       1.493               1.967
+============  ============  ==========  ==================  ================
+
+The drift row allows 1.5 mV and the step ratio row 0.97 to 1.03, so the first cut misses both by
+far. The typical figures come from the deck run directly in ngspice with the typical models, the
+others from ``signoff sim`` (150 s to 180 s a corner on one core while the machine was shared).
+
+The drift bench reads each band with DC sweeps up and down in 0.1 mV steps. A band on a
+100 mV/ms ramp costs about 1000 time points, most of them on the two output edges, and took
+about 20 s. The DC band at code -9, -40 C, typical, lay within 0.003 mV of the ramp's. The bench
+still ramps through the worst far-end code once a run, and its post-processing fails if that ramp
+and the DC band differ by more than 0.1 mV.

@@ -1,0 +1,57 @@
+.subckt ft_step vdda vss vbp vbpc pdb vbu
+
+* REFERENCE VOLTAGE
+XMref_s nref vbp vdda vdda sg13_lv_pmos w=2u l=2u              ; one DAC unit, 1 uA
+XMref_c gb vbpc nref vdda sg13_lv_pmos w=2u l=1u               ; cascode, density of the DAC cascode
+* dV is the unit current through rppd with rhigh in series. About 7% of rhigh would
+* hold dV flat, but the replica and its mirrors leave the step about 5% larger at 95 C
+* than at -40 C, so the rhigh share is raised until dV falls that much instead.
+XRdv_p gb ndv vss rppd w=1u l=66.5u b=0                        ; most of dV, +2% over the range
+XRdv_h ndv ga vss rhigh w=1u l=5.35u b=0                        ; about 30% of dV, -27% over the range
+XRcm1 ga ncm1 vss rppd w=0.5u l=100u b=0                       ; common mode near 0.25 V, inside the tap range
+XRcm2 ncm1 ncm2 vss rppd w=0.5u l=100u b=0
+XRcm3 ncm2 ncm3 vss rppd w=0.5u l=100u b=0
+XRcm4 ncm3 ncm4 vss rppd w=0.5u l=100u b=0
+XRcm5 ncm4 vss vss rppd w=0.5u l=100u b=0
+
+* REPLICA PAIR
+XMtail rcommon vbp vdda vdda sg13_lv_pmos w=4u l=2u ng=2       ; two bias units, 2 uA
+* Same current density as the core pair (8u/2u at 3 uA), twice as long for matching.
+XMrep_a da_r ga rcommon rcommon sg13_lv_pmos w=5.33u l=4u      ; lower gate, larger share
+XMrep_b db_r gb rcommon rcommon sg13_lv_pmos w=5.33u l=4u
+
+* SUBTRACTING MIRROR
+* The difference current is about a third of a branch current, so the mirror's error
+* is amplified about three times. A device at gm/Id 6 needs 0.55 V to 0.67 V of VGS,
+* which leaves the replica no drain headroom at slow_cold. These are 60 um2 devices near
+* gm/Id 18 with rppd source resistors that bring the effective gm/Id to about 6 and
+* hold the drains near 0.45 V, where the core's loads sit.
+XMload_b db_r db_r sb vss sg13_lv_nmos w=4u l=15u              ; diode on the smaller branch
+XRload_b sb vss vss rppd w=0.5u l=255u b=0                     ; degeneration, about 130 k
+XMcopy_b da_r db_r sa vss sg13_lv_nmos w=4u l=15u              ; takes the smaller branch from the larger one
+XRcopy_b sa vss vss rppd w=0.5u l=255u b=0
+
+* DIFFERENCE CURRENT TO VBU
+XMdiff_d da_r da_r sd vss sg13_lv_nmos w=4u l=45u               ; a third of the load density for a third of its current, so da_r sits near db_r
+XRdiff_d sd vss vss rppd w=0.5u l=765u b=0
+XMdiff_c vbu da_r sc vss sg13_lv_nmos w=4u l=45u               ; 1:1 copy into the unit diode
+XRdiff_c sc vss vss rppd w=0.5u l=765u b=0
+
+* UNIT DIODE
+* Four units of the core's source, so each core unit carries a quarter of the difference.
+XMunit_0 vbu vbu vdda vdda sg13_lv_pmos w=1u l=12.5u
+XMunit_1 vbu vbu vdda vdda sg13_lv_pmos w=1u l=12.5u
+XMunit_2 vbu vbu vdda vdda sg13_lv_pmos w=1u l=12.5u
+XMunit_3 vbu vbu vdda vdda sg13_lv_pmos w=1u l=12.5u
+
+* POWER-DOWN CLAMP
+XMpd_vbu vbu pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u          ; vbu to vdda, every unit off
+
+* WIRE ESTIMATES
+Cw_vbu vbu vss 30f
+Cw_gb gb vss 3f
+Cw_ga ga vss 3f
+Cw_rcommon rcommon vss 3f
+Cw_da_r da_r vss 3f
+Cw_db_r db_r vss 3f
+.ends ft_step

@@ -4,10 +4,10 @@
 XMref_s nref vbp vdda vdda sg13_lv_pmos w=2u l=2u              ; one DAC unit, 1 uA
 XMref_c gb vbpc nref vdda sg13_lv_pmos w=2u l=1u               ; cascode, density of the DAC cascode
 * dV is the unit current through rppd with rhigh in series. About 7% of rhigh would
-* hold dV flat, but the replica and its mirrors leave the step about 5% larger at 95 C
-* than at -40 C, so the rhigh share is raised until dV falls that much instead.
-XRdv_p gb ndv vss rppd w=1u l=66.5u b=0                        ; most of dV, +2% over the range
-XRdv_h ndv ga vss rhigh w=1u l=5.35u b=0                        ; about 30% of dV, -27% over the range
+* hold dV flat. The replica and its mirrors leave the step a little larger at 95 C than
+* at -40 C, so the rhigh share is doubled and dV falls about 2% over the range instead.
+XRdv_p gb ndv vss rppd w=1u l=81.5u b=0                        ; most of dV, +2% over the range
+XRdv_h ndv ga vss rhigh w=1u l=2.2u b=0                         ; about 14% of dV, -27% over the range
 XRcm1 ga ncm1 vss rppd w=0.5u l=100u b=0                       ; common mode near 0.25 V, inside the tap range
 XRcm2 ncm1 ncm2 vss rppd w=0.5u l=100u b=0
 XRcm3 ncm2 ncm3 vss rppd w=0.5u l=100u b=0

@@ -44,8 +44,8 @@ def parse(lines):
             if up < down:
                 raise DriftError(f"line {line_number}: up trip below down trip: {text!r}")
             table = bands if match[1] == "dc" else ramps
-            if key in table:
-                raise DriftError(f"line {line_number}: band given twice: {text!r}")
+            if key in table and abs(centre(table[key]) - 0.5 * (up + down)) > SWEEP_AGREEMENT:
+                raise DriftError(f"line {line_number}: band read twice with another centre: {text!r}")
             table[key] = (up, down)
         elif text.startswith("pick temp"):
             match = PICK.match(text)

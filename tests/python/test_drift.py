@@ -115,3 +115,12 @@ def test_missing_file_fails(tmp_path):
     empty = tmp_path / "empty.log"
     empty.write_text("")
     assert drift.main(["drift.py", str(empty)]) == 1
+
+
+def test_band_read_twice_must_agree():
+    lines = records()
+    again = [line for line in lines if line.startswith("band sweep=dc temp=95 inject=15 code=15")][0]
+    assert run(lines + [again])["drift_mv"] == pytest.approx(5.3, abs=1e-6)
+    moved = again.replace("up=", "up=0.00")
+    with pytest.raises(drift.DriftError):
+        run(lines + [moved])

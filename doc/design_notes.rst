@@ -138,3 +138,31 @@ The drift bench reads each band with DC sweeps up and down in 0.1 mV steps. A ba
 about 20 s. The DC band at code -9, -40 C, typical, lay within 0.003 mV of the ramp's. The bench
 still ramps through the worst far-end code once a run, and its post-processing fails if that ramp
 and the DC band differ by more than 0.1 mV.
+
+Step bias
+---------
+
+ft_step makes the unit current track the pair's gm, so the step no longer follows 1/gm. A
+replica of the input pair (2 uA tail on ``vbp``, 5.33u/4u devices at the pair's current density)
+is driven by a small voltage ``dV``, one DAC-unit current through rppd and rhigh in series. The
+difference of its drain currents, about 0.35 uA, feeds a diode of four unit sources whose gate
+``vbu`` biases every unit source, keeper and the hysteresis unit in the core. The block adds about
+3.5 uA at typical (operating point, 27 C).
+
+Notes from the design of the block:
+
+* A subtracting mirror at gm/Id 6 needs 0.55 V to 0.67 V of VGS at 0.5 uA to 1 uA. The replica's
+  drains would then sit so high that its source leaves the tail no headroom at slow_cold. The
+  mirror devices are 60 um2 near gm/Id 18 with rppd source resistors of about 130 k, which bring
+  the effective gm/Id of the current copy to about 6 and keep the drains near 0.45 V, where the
+  core's loads sit.
+* The first version sent the difference current into a diode at half the load's density. Its
+  drain then sat up to 90 mV below the copy's diode at 95 C, and the copy's output resistance
+  moved the step by about 3% over the range. The diode is now at a third of the load's density,
+  which is the ratio of the difference to a branch current.
+* With the replica drains at 0.56 V to 0.65 V and the gates at 0.2 V, the replica ran with 75 mV
+  to 150 mV across source and drain at 95 C and its difference current hardly moved with
+  temperature. The gate common mode is now near 0.25 V.
+* An operating-point estimate of the step (unit current over the pair's gm) predicted a ratio of
+  1.04 between 95 C and -40 C where the drift bench measured 0.995 with the same circuit, so the
+  ``dV`` share of rhigh was set from the drift bench and not from that estimate.

@@ -4,10 +4,10 @@
 XMref_s nref vbp vdda vdda sg13_lv_pmos w=2u l=2u              ; one DAC unit, 1 uA
 XMref_c gb vbpc nref vdda sg13_lv_pmos w=2u l=1u               ; cascode, density of the DAC cascode
 * dV is the unit current through rppd with rhigh in series. About 7% of rhigh would
-* hold dV flat. The replica and its mirrors leave the step a little larger at 95 C than
-* at -40 C, so the rhigh share is doubled and dV falls about 2% over the range instead.
-XRdv_p gb ndv vss rppd w=1u l=81.5u b=0                        ; most of dV, +2% over the range
-XRdv_h ndv ga vss rhigh w=1u l=2.2u b=0                         ; about 14% of dV, -27% over the range
+* hold dV flat. The replica's compression and the copies leave the step about 1.5%
+* larger at 95 C than at -40 C, so the rhigh share is 10% and dV falls a little instead.
+XRdv_p gb ndv vss rppd w=1u l=95.6u b=0                        ; most of dV, +2% over the range
+XRdv_h ndv ga vss rhigh w=1u l=1.8u b=0                         ; about 10% of dV, -27% over the range
 XRcm1 ga ncm1 vss rppd w=0.5u l=100u b=0                       ; common mode near 0.25 V, inside the tap range
 XRcm2 ncm1 ncm2 vss rppd w=0.5u l=100u b=0
 XRcm3 ncm2 ncm3 vss rppd w=0.5u l=100u b=0
@@ -32,10 +32,11 @@ XMcopy_b da_r db_r sa vss sg13_lv_nmos w=4u l=15u              ; takes the small
 XRcopy_b sa vss vss rppd w=0.5u l=255u b=0
 
 * DIFFERENCE CURRENT TO VBU
-XMdiff_d da_r da_r sd vss sg13_lv_nmos w=4u l=45u               ; a third of the load density for a third of its current, so da_r sits near db_r
-XRdiff_d sd vss vss rppd w=0.5u l=765u b=0
-XMdiff_c vbu da_r sc vss sg13_lv_nmos w=4u l=45u               ; 1:1 copy into the unit diode
-XRdiff_c sc vss vss rppd w=0.5u l=765u b=0
+* No source resistors here. The difference falls about 25% from -40 C to 95 C while a
+* branch current rises, so a resistor drop on this diode alone moved da_r by 70 mV
+* against db_r over the range, and the copy's error moved the step by about 1.6%.
+XMdiff_d da_r da_r vss vss sg13_lv_nmos w=2u l=90u              ; near weak inversion, da_r 27 mV to 50 mV above db_r, 12 mV of it over the range
+XMdiff_c vbu da_r vss vss sg13_lv_nmos w=2u l=90u               ; 1:1 copy into the unit diode, 180 um2 for matching
 
 * UNIT DIODE
 * Four units of the core's source, so each core unit carries a quarter of the difference.

@@ -186,10 +186,13 @@ foreach pass 1 2 3 4
       set code = $worst_code
     end
 
+*   Mismatch can put a band more than 1 mV off the line through codes +15 and -15
+*   (1.1 mV at code -2 in a typical draw), so the window is 2.5 mV wider than
+*   half the band on each side.
     if $job ge 3
       let x = $mid + $inject - 15m + $code * $step
       set predicted = "$&x"
-      let x = 0.5 * $hyst + 0.6m
+      let x = 0.5 * $hyst + 2.5m
       set span = "$&x"
     end
     if $job eq 7

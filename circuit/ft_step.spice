@@ -53,6 +53,6 @@ Cw_vbu vbu vss 30f
 Cw_gb gb vss 3f
 Cw_ga ga vss 3f
 Cw_rcommon rcommon vss 3f
-Cw_da_r da_r vss 3f
+Cw_da_r da_r vss 10f                                            ; runs along both 90 um difference devices
 Cw_db_r db_r vss 3f
 .ends ft_step

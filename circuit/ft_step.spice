@@ -33,7 +33,7 @@ XRcopy_b sa vss vss rppd w=0.5u l=255u b=0
 
 * DIFFERENCE CURRENT TO VBU
 * No source resistors here. The difference falls about 25% from -40 C to 95 C while a
-* branch current rises, so a resistor drop on this diode alone moved da_r by 70 mV
+* branch current rises. With a source resistor on this diode alone, da_r moved 68 mV
 * against db_r over the range, and the copy's error moved the step by about 1.6%.
 XMdiff_d da_r da_r vss vss sg13_lv_nmos w=2u l=90u              ; near weak inversion, da_r 27 mV to 50 mV above db_r, 12 mV of it over the range
 XMdiff_c vbu da_r vss vss sg13_lv_nmos w=2u l=90u               ; 1:1 copy into the unit diode, 180 um2 for matching

@@ -158,11 +158,117 @@ Notes from the design of the block:
   core's loads sit.
 * The first version sent the difference current into a diode at half the load's density. Its
   drain then sat up to 90 mV below the copy's diode at 95 C, and the copy's output resistance
-  moved the step by about 3% over the range. The diode is now at a third of the load's density,
-  which is the ratio of the difference to a branch current.
+  moved the step by about 3% over the range. The next version had the diode at a third of the
+  load's density with a 765 um rppd source resistor. That fixed the level but not the drift, see
+  the next section.
 * With the replica drains at 0.56 V to 0.65 V and the gates at 0.2 V, the replica ran with 75 mV
   to 150 mV across source and drain at 95 C and its difference current hardly moved with
   temperature. The gate common mode is now near 0.25 V.
-* An operating-point estimate of the step (unit current over the pair's gm) predicted a ratio of
-  1.04 between 95 C and -40 C where the drift bench measured 0.995 with the same circuit, so the
-  ``dV`` share of rhigh was set from the drift bench and not from that estimate.
+* An operating-point estimate of the step (unit current over the pair's gm, inputs balanced at
+  the tap) gives a ratio between 95 C and -40 C that is 0.3% (slow_cold) to 2.6% (fast_hot)
+  below the drift bench's. The bench takes the step from codes +15 and -15, the estimate from
+  code 0, and we did not trace the difference further. The estimate is used to find where a
+  drift comes from, and the rows are judged on the bench.
+
+Step bias against temperature and process
+-----------------------------------------
+
+The first step bias (commit 047d728) held the step within 2.5% to 7.5% over the range, not within
+the 3% that the step ratio row allows. The figures below are from the drift bench on the
+schematic, nominal draw, run with ``signoff sim`` at commit daa5810.
+
+============  ==========  ==========  ==================  =================  ========
+Corner        drift (mV)  step ratio  step at -40 C (mV)  step at 95 C (mV)  CPU (s)
+============  ==========  ==========  ==================  =================  ========
+typical       1.519       1.045       1.528               1.597              not timed
+slow_cold     0.811       1.024       1.702               1.743              not timed
+fast_hot      1.598       1.074       1.325               1.423              44
+============  ==========  ==========  ==================  =================  ========
+
+An operating-point breakdown at typical (unit current over the core pair's gm, inputs balanced at
+the tap, -40 C against 95 C) showed where the 4.5% came from:
+
+* ``dV`` fell 1.5%, as set by the 14% share of rhigh.
+* The replica's difference current over the core pair's gm rose 1.7%, mostly the replica's own
+  compression at a 25 mV ``dV``.
+* The subtracting mirror's error, amplified by the ratio of a branch current to the difference,
+  added 1.6%. The difference diode's drain ``da_r`` sat 42 mV above ``db_r`` at -40 C and 26 mV
+  below it at 95 C, because the 765 um rppd source resistor dropped 31 mV less when the
+  difference current fell.
+* The copy of the difference into ``vbu`` added 1.1% and the unit copies 0.2%, from their
+  drain voltages.
+* The bench's step, from codes +15 and -15, came out 1.4% above the estimate.
+
+The ratio also spread by 5% between slow_cold and fast_hot, partly because the DAC unit
+current that makes ``dV`` rises 1.8% over the range at fast_hot and 0.5% at slow_cold.
+
+Attempt 1, more rhigh in ``dV`` (operating-point estimate only). With 30% of ``dV`` in rhigh
+(66.2 um of rppd and 4.8 um of rhigh) the estimated ratios were 0.971 (slow_cold), 0.987
+(typical) and 1.010 (fast_hot). With the bench's own offsets added this is about 0.975 to 1.036,
+so fast_hot still misses. The spread grows because rhigh is a larger share of ``dV`` at the wcs
+resistor corner and a smaller one at bcs. The resistance of ``dV`` alone would then differ by a
+factor of 1.44 between slow_cold (-40 C) and fast_hot (95 C), where the step rows allow 1.35.
+This was not taken to the benches.
+
+Attempt 2, kept. The difference diode and its copy have no source resistors and are 2u/90u,
+near weak inversion. ``da_r`` now sits 27 mV to 50 mV above ``db_r`` at every corner and moves
+only 12 mV over the range, so the subtraction error stays flat. With the mirror's drift gone, 10%
+of rhigh in ``dV`` centres the ratio (95.6 um of rppd and 1.8 um of rhigh), and ``dV`` is 12%
+larger, for a 1.5 mV step at fast_hot. Figures from the schematic, nominal draw, with
+``signoff sim`` at commit 417ebdf (typical drift at 939c0e7, which differs only by the wire
+estimate on ``da_r``):
+
+============  ==========  ==========  ==================  =================  ========
+Corner        drift (mV)  step ratio  step at -40 C (mV)  step at 95 C (mV)  CPU (s)
+============  ==========  ==========  ==================  =================  ========
+typical       1.010       0.998       1.724               1.720              49
+slow_cold     0.368       0.992       1.920               1.905              61
+fast_hot      0.887       1.003       1.492               1.497              53
+============  ==========  ==========  ==================  =================  ========
+
+The trim bench at commit 417ebdf gave a smallest single-code step of 1.796 mV and a largest of
+1.980 mV at slow_cold (range 27.96 mV and 28.21 mV, hysteresis 1.03 steps, no kick flip, 348 s),
+and 1.483 mV and 1.530 mV at fast_hot (939c0e7, range 22.30 mV and 22.52 mV, hysteresis 1.02
+steps, no kick flip, 297 s). The range bench over three draws at fast_hot gave 20.76 mV to
+21.64 mV at code +15 and 20.88 mV to 22.28 mV at code -15 (100 s for the three).
+
+The largest step at slow_cold is 1% under its 2.0 mV row and the smallest at fast_hot is 0.2%
+over the plan's 1.48 mV target, because the step now follows the resistor corner (rppd is about
+10% high at wcs and 10% low at bcs) and the rows allow a spread of 1.35.
+
+Solver stop in the trim bench at slow_cold
+------------------------------------------
+
+With the difference devices of the step bias at 2u/90u (commit 939c0e7) the trim bench at
+slow_cold stopped with "timestep too small, trouble with node ibias" on the falling ramp of code 3
+on the lowest tap (330 s until the stop). The stop is numerical. The same deck, cut to codes 0 to
+3, completed with the difference devices 89 um long, and also with 10 fF instead of 3 fF of wire
+estimate on ``da_r``. The trip points of the two runs agreed within 0.09 mV. We kept the 10 fF,
+which suits a net that runs along both 90 um devices, and the whole trim bench at slow_cold then
+completed (commit 417ebdf). This does not cure the stops described under "Convergence at the bias
+reference node", and another circuit change can bring one back.
+
+Drift over mismatch draws
+-------------------------
+
+The drift row over three draws at typical (commit 417ebdf, schematic) is not met. The kept
+codes' far-end band centres reached 1.256 mV, 1.600 mV and 1.854 mV against 1.5 mV, with step
+ratios of 0.997 to 1.015 (222 s for the three draws and the nominal run).
+
+* The bench first stopped on the second draw. Its band at code -2 lay 1.1 mV off the line through
+  codes +15 and -15, outside the 0.6 mV margin of the fine window. The margin is now 2.5 mV,
+  which costs 8 s to 12 s a corner.
+* In the second draw the band centres at codes +15 and -15 put the pair's own offset near
+  -11.5 mV. That and the -15 mV injected add up to more than code +15 corrects at -40 C (step
+  1.61 mV in this draw). The kept code is +15 at both ends and the band centre is -1.6 mV at
+  -40 C itself, so this is the trim range and not drift.
+* In the third draw the band centre at code 0 moved from 5.68 mV at -40 C to 4.50 mV at 95 C. In
+  the same draw with the core's unit sources on ``vbp`` instead of ``vbu`` it moved from 5.73 mV
+  to 4.30 mV. About 1.2 mV of the 1.85 mV is therefore the core's own offset drift, which a step
+  that is flat over temperature cannot follow. In the first draw the code-0 centre moved from
+  -2.58 mV to -3.20 mV. Since the far end is read with +15 mV and with -15 mV injected, a common
+  offset drift adds to one of the two whatever the step ratio is.
+
+The step bias cannot bring this row under 1.5 mV. The offset drift comes from the core (pair and
+loads), and a larger step, which would keep the second draw in range, is held by the 2.0 mV row
+at slow_cold.

@@ -2,6 +2,7 @@ Fieldtrim delay bench: 10 mV and one-step overdrive beyond each trip point, 20 f
 .include $ROOT/circuit/ft_chain.spice
 .include $ROOT/benches/drivers.spice
 .include $ROOT/benches/chain_harness.spice
+.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 trtol=3
 
 .control
 set num_threads=1

@@ -3,9 +3,22 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 
 * BENCH CLOCK
-* The clock stops after clk_cycles periods, once the calibration is long done. Each deck
-* sets clk_base, which can carry a second burst.
-Vclk clk_src clk_base PULSE(0 {vdd} 0 2n 2n 498n 1u {clk_cycles})
+* The clock runs only while pd is low and done is not yet high. Idle edges of a free-running
+* clock cost as many time points as the calibration's own, so the gate sits in the bench's
+* digital domain, where a held clock makes no analog edge. The logic holds every flop once done
+* is high, so the stopped clock changes nothing there. The phase puts each rising edge 1 ns
+* before the microsecond, one period after a release of pd at the microsecond.
+Vclk_control clk_control 0 0
+Aosc clk_control clk_free clock_source
+.model clock_source d_osc cntl_array=[-1 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=180.36
++ rise_delay=1p fall_delay=1p
+Arun done_d done_n clock_inverter
+.model clock_inverter d_inverter rise_delay=1p fall_delay=1p
+Apd pd_d pd_n clock_inverter
+Agate [clk_free done_n pd_n] clk_run clock_gate
+.model clock_gate d_and rise_delay=1p fall_delay=1p
+Aclk [clk_run] [clk_src] clock_driver
+.model clock_driver dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 Rclk clk_src clk_pad 1k
 Xclk clk clk_pad vddd 0 sg13g2_buf_1
 Xpdl pd_logic pd vddd 0 sg13g2_buf_1

@@ -2,6 +2,7 @@ Fieldtrim offset bench: input offset before trim, code 0
 .include $ROOT/circuit/ft_chain.spice
 .include $ROOT/benches/drivers.spice
 .include $ROOT/benches/chain_harness.spice
+.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 trtol=3
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@ Fieldtrim trim bench: trip points against trim code, carries and kick
 .include $ROOT/benches/drivers.spice
 
 .include $ROOT/benches/chain_harness.spice
+.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 trtol=3
 
 .control
 set num_threads=1

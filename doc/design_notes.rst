@@ -111,3 +111,49 @@ With offsets in tenths of a code and equal lags, rounding toward zero and roundi
 zero both land within 0.7 code of the centre, so the centre check alone could not catch the
 rounding slip. The logic bench also checks that every trim equals round((A + B) / 2), half away
 from zero, from the two edges that the logic found.
+
+Bench run time
+--------------
+
+The first cut's ``signoff run`` took 998 s to 1292 s on 8 cores, about 9,900 core-seconds, and the
+wake, residual and inject benches took 8,000 of them. Their bench clock ran through the whole
+transient, and each 1 MHz period cost some 300 time points, idle or not. A clock that was only
+held by a gate after ``done`` still cost nearly as much, because every edge of its source is a
+breakpoint of the analog solver. The bench clock is now an oscillator in the bench's digital
+domain, gated by ``pd`` and ``done`` there, and drives the clock pin through 1 kohm with 2 ns
+edges only while a calibration runs. The logic holds every flop once ``done`` is high, so
+nothing else changes. The ramps run at 100 mV/ms, where a decision delay of 76 ns moves a trip
+point by less than 0.01 mV.
+
+The solver settings of the convergence note above now sit in each deck as its own ``.options``
+line, and the configuration's ``[spice]`` options are empty. Every bench still uses them. A
+chain bench without them was not tried at slow_cold, so none was loosened.
+
+CPU time of one run at typical, from the same machine, one run after the other:
+
+RUN_TABLE
+
+Logic outputs lost across a reset of the bench
+----------------------------------------------
+
+The first version of the faster residual bench read the tap in a short first run without the
+clock, and then reset the circuit for the calibration. Both mismatch draws tried then ended at
+codes -4 and -3 and never saw a falling edge in the ramp (typical, schematic). In the second
+draw the scan went down from code 0, ``out`` rose at code -5 and fell again at -3, and in the
+ramp it rose 8.4 mV below the tap. That is the trip point of ``sense`` (10 mV below the tap
+during the calibration) against the tap, as if ``cal`` had stayed low and the input switch had
+never shorted the inputs. The co-simulated logic keeps its state across ``reset``, and a bridge
+output only moves on a change at its input. The logic's ``cal`` was 1 at the end of the first run
+and still 1 under power-down in the second. With the clock in the first run, so that it ended
+with ``cal`` low after a whole calibration, the same draw calibrated to code +1. That first run
+cost a second calibration. The benches now make one run. The ramps span 210 mV to 268 mV, which
+covers the SEL 8 tap with 10 mV to spare for a DAC current from 9.4 uA to 11.1 uA, and no first
+run is needed.
+
+Edges counted in the ramps
+--------------------------
+
+The residual, inject and wake benches read the first ``out`` edge after a ramp starts, so an
+output that chattered would still pass. They now count every crossing of mid-supply by ``out``.
+Each ramp must hold exactly one edge and the wake-ups none after ``done``. Otherwise the residual
+is printed as 1000 mV and ``alarm_ok`` as 0, with a line in the log that names the ramp.

@@ -3,7 +3,6 @@ Fieldtrim wake bench: SEL 15, SEL 0, then SEL 9 with a search near the end of th
 .include $ROOT/benches/drivers.spice
 .include $ROOT/benches/logic_harness.spice
 .options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 trtol=3
-.param offset_cold=-19m offset_hot=-24.5m
 
 * POWER-DOWN AND SELECT
 * pd is released at 20 us, 110 us and 200 us. sel is 15, then 0, then 9, and moves while pd is high.
@@ -29,13 +28,11 @@ Cpd ipd 0 2p
 Rpd_leak ipd 0 100meg
 
 * LEAF BLOCKS AS THE TOP
-* The third wake-up has an offset between the tap and the inn device that takes the search
-* to about code +13. The trim step grows with temperature, so the offset follows it, from
-* offset_cold at -40 C to offset_hot at 95 C.
+* The third wake-up has 19 mV between the tap and the inn device, which takes the search to
+* about code +10 at a 2.0 mV step and +13 at 1.45 mV, so the scan runs near the end of the range.
 Xsense ipd sense 0 ft_sense
 Cw_sense sense 0 10f
-Boffset inn tap V = ({offset_cold} + ({offset_hot} - {offset_cold}) * (temper + 40) / 135)
-+ * pwl(time, 0, 0, 190u, 0, 190.1u, 1, 1, 1)
+Voffset inn tap PWL(0 0 190u 0 190.1u -19m)
 Xchain vdda 0 ibias pd pdb sel0 sel1 sel2 sel3 sense inn cal calb
 + trim_p0 trim_p1 trim_p2 trim_p3 trim_n0 trim_n1 trim_n2 trim_n3 out tap ft_chain
 Cload out 0 20f

@@ -1,4 +1,5 @@
 """Runs each block's shortest bench at the crossing corners and writes doc/crossings.rst."""
+import argparse
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -32,16 +33,27 @@ def run_corner(corner):
 
 
 def corner_result(corner, text, out):
-    """Figures, verdicts, taps and run failures of one corner's folder."""
+    """Figures, verdicts, taps and run failures of one corner's folder. A bench whose summary
+    line is missing or names a failure counts as a failed run."""
     lines = text.splitlines()
     verdicts = records.row_verdicts(lines)
+    summaries = records.run_summaries(lines, BENCHES)
+    failures = [f"{label}: {summary}" for label, (ran, summary) in summaries.items() if not ran]
+    failures += [f"{bench}: no run summary" for bench in BENCHES
+                 if not any(label.split()[0] == bench for label in summaries)]
+    failures += [line.strip() for line in lines if line.startswith(("SIGNOFF ERROR", "Traceback"))]
     try:
         measured = {row: value for row, _, value, _ in records.values(out / "spec/values.csv")}
-    except records.RecordError:
+    except records.RecordError as error:
         measured = {}
+        failures.append(str(error))
     trim_log = out / "spec/trim" / corner / "run.log"
-    taps = records.taps(trim_log.read_text().splitlines(), trim_log) if trim_log.is_file() else {}
-    failures = [line.strip() for line in lines if "runs failed" in line or "failed:" in line or line.startswith("SIGNOFF ERROR")]
+    taps = {}
+    if trim_log.is_file():
+        try:
+            taps = records.taps(trim_log.read_text().splitlines(), trim_log)
+        except records.RecordError as error:
+            failures.append(str(error))
     return {"verdicts": verdicts, "values": measured, "taps": taps, "failures": failures}
 
 
@@ -109,19 +121,25 @@ def rows_of_config():
 
 
 def main(argv):
+    parser = argparse.ArgumentParser(prog="make crossings")
+    parser.add_argument("--corner", action="append", choices=[name for name, _ in CORNERS],
+                        help="only this corner; the table then goes to build/crossings")
+    args = parser.parse_args(argv[1:])
+    corners = args.corner or [name for name, _ in CORNERS]
+    table_path = TABLE if args.corner is None else OUT / "crossings.rst"
+
     OUT.mkdir(parents=True, exist_ok=True)
     commit = records.commit(ROOT)
-    corners = [name for name, _ in CORNERS]
     with ThreadPoolExecutor(WORKERS) as pool:
         texts = dict(zip(corners, pool.map(run_corner, corners)))
     results = {name: corner_result(name, texts[name], OUT / name) for name in corners}
     units, abouts = rows_of_config()
     try:
-        TABLE.write_text(document(results, units, abouts, commit))
+        table_path.write_text(document(results, units, abouts, commit))
     except records.RecordError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
-    print(f"crossings: wrote {TABLE.relative_to(ROOT)}")
+    print(f"crossings: wrote {table_path.relative_to(ROOT)}")
     return 1 if any(result["failures"] for result in results.values()) else 0
 
 

@@ -7,6 +7,9 @@ from pathlib import Path
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 TAP = re.compile(r"^tap sel=(\d+) v=(\S+)\s*$")
+SUMMARY = re.compile(r"^(\w+) ([\w.=, -]+?): (.*)$")
+PAIR = re.compile(r"^\w+=[^\s(]+(\(sigma [^)]*\))?$")
+MORE = re.compile(r" and \d+ more$")
 
 
 class RecordError(ValueError):
@@ -48,6 +51,20 @@ def row_verdicts(lines):
         if match:
             verdicts[match[1]] = (match[2].strip(), match[3].strip())
     return verdicts
+
+
+def run_summaries(lines, benches):
+    """The summary line that signoff sim prints for each bench and point, as {label: (ran, text)}.
+    A run ran when its summary is a list of name=value pairs; anything else is the failure."""
+    found = {}
+    for line in lines:
+        match = SUMMARY.match(line.strip())
+        if not match or match[1] not in benches:
+            continue
+        pairs = [part.strip() for part in re.split(r", (?=\w+=)", MORE.sub("", match[3]))]
+        ran = all(PAIR.match(pair) and not pair.endswith("=none") for pair in pairs)
+        found[f"{match[1]} {match[2]}"] = (ran, match[3])
+    return found
 
 
 def values(path):

@@ -1,4 +1,5 @@
 """Records the residual offset over injected offsets across two trim steps, and writes doc/sweep.rst."""
+import argparse
 import re
 import subprocess
 import sys
@@ -11,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "crossings/fieldtrim_crossings.toml"
 CORNERS = (("fast_hot", "ff, 1.32 V, 95 C, res and cap bcs"), ("ss_hot", "ss, 1.08 V, 95 C"))
 TENTHS = 21
-PARTS = 2
+WORKERS = 2
 OUT = ROOT / "build/sweep"
 TABLE = ROOT / "doc/sweep.rst"
 PLOT = ROOT / "doc/sweep.png"
@@ -128,12 +129,21 @@ def document(corner_points, steps, verdicts, failures, commit):
 
 
 def main(argv):
+    parser = argparse.ArgumentParser(prog="make sweep")
+    parser.add_argument("--corner", action="append", choices=[corner for corner, _ in CORNERS],
+                        help="only this corner; the table then goes to build/sweep")
+    parser.add_argument("--tenths", help="only these tenths of a step, with commas between them")
+    args = parser.parse_args(argv[1:])
+    corners = args.corner or [corner for corner, _ in CORNERS]
+    tenths = sorted({int(word) for word in args.tenths.split(",")}) if args.tenths else list(range(TENTHS))
+    whole = args.corner is None and args.tenths is None
+    table_path, plot_path = (TABLE, PLOT) if whole else (OUT / "sweep.rst", OUT / "sweep.png")
+
     OUT.mkdir(parents=True, exist_ok=True)
     commit = records.commit(ROOT)
-    corners = [corner for corner, _ in CORNERS]
 
     # STEP AT EACH CORNER
-    with ThreadPoolExecutor(len(corners)) as pool:
+    with ThreadPoolExecutor(WORKERS) as pool:
         list(pool.map(lambda corner: signoff(["trim", "--corner", corner], OUT / f"trim_{corner}"), corners))
     steps, failures = {}, []
     for corner in corners:
@@ -148,11 +158,11 @@ def main(argv):
     # SWEEP
     jobs = []
     for corner, step in steps.items():
-        values = offsets(step)
-        for part in range(PARTS):
-            chosen = ",".join(f"{value:.7g}" for value in values[part::PARTS])
+        values = [offsets(step)[tenth] for tenth in tenths]
+        for part in range(min(WORKERS, len(values))):
+            chosen = ",".join(f"{value:.7g}" for value in values[part::WORKERS])
             jobs.append((corner, OUT / f"{corner}_{part}", ["sweep", "--corner", corner, "--at", f"inject={chosen}"]))
-    with ThreadPoolExecutor(len(jobs)) as pool:
+    with ThreadPoolExecutor(WORKERS) as pool:
         texts = list(pool.map(lambda job: signoff(job[2], job[1]), jobs))
 
     corner_points, verdicts = {}, {}
@@ -160,21 +170,23 @@ def main(argv):
         found, failed = points(folder)
         corner_points.setdefault(corner, []).extend(found)
         failures += [f"{corner}: {line}" for line in failed]
-        failures += [f"{corner}: {line.strip()}" for line in text.splitlines() if "runs failed" in line or line.startswith("SIGNOFF ERROR")]
-        status = records.row_verdicts(text.splitlines()).get("sweep_residual")
+        lines = text.splitlines()
+        failures += [f"{corner}: {label}: {summary}" for label, (ran, summary) in records.run_summaries(lines, ("sweep",)).items() if not ran]
+        failures += [f"{corner}: {line.strip()}" for line in lines if line.startswith(("SIGNOFF ERROR", "Traceback"))]
+        status = records.row_verdicts(lines).get("sweep_residual")
         if status:
             verdicts.setdefault(corner, []).append(f"{status[0]}: {status[1]}")
     for corner in steps:
-        if len(corner_points.get(corner, [])) != TENTHS:
-            failures.append(f"{corner}: {len(corner_points.get(corner, []))} of {TENTHS} points have figures")
+        if len(corner_points.get(corner, [])) != len(tenths):
+            failures.append(f"{corner}: {len(corner_points.get(corner, []))} of {len(tenths)} points have figures")
     verdicts = {corner: "; ".join(parts) for corner, parts in verdicts.items()}
     try:
-        TABLE.write_text(document(corner_points, steps, verdicts, failures, commit))
-        plot(corner_points, steps, PLOT)
+        table_path.write_text(document(corner_points, steps, verdicts, failures, commit))
+        plot(corner_points, steps, plot_path)
     except records.RecordError as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
-    print(f"sweep: wrote {TABLE.relative_to(ROOT)} and {PLOT.relative_to(ROOT)}")
+    print(f"sweep: wrote {table_path.relative_to(ROOT)} and {plot_path.relative_to(ROOT)}")
     return 1 if failures else 0
 
 

@@ -29,6 +29,25 @@ def test_row_verdicts():
     assert verdicts["kick"] == ("not met on the schematic", "1 flips")
 
 
+def test_run_summaries_tell_runs_from_failures():
+    lines = [
+        "trim ss_cold: range_pos_mv=24.1, step_max_mv=1.9 and 4 more",
+        "residual typical mismatch: residual_mv=0.21..0.65(sigma 0.22), code=0..7",
+        "delay ss_hot: timestep too small; see build/crossings/ss_hot/spec/delay/ss_hot/run.log",
+        "offset typical: 1 of 3 runs failed: ngspice stopped",
+        "wake fast_hot: alarm_ok=none, wake_us=31",
+        "row delay, met on the schematic: 38.6 ns at ss_hot",
+    ]
+    found = records.run_summaries(lines, ("trim", "residual", "delay", "offset", "wake"))
+    assert found["trim ss_cold"][0] is True
+    assert found["residual typical mismatch"][0] is True
+    assert found["delay ss_hot"] == (False, lines[2].split(": ", 1)[1])
+    assert found["offset typical"][0] is False
+    assert found["wake fast_hot"][0] is False
+    assert len(found) == 5
+    assert records.run_summaries(lines, ("sweep",)) == {}
+
+
 def test_values_csv(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\ndelay,ss_hot,38.6,ns,schematic\n")
@@ -99,6 +118,21 @@ def test_points_keep_a_failed_run(tmp_path):
     assert len(failed) == 1 and "no" in failed[0]
 
 
+def test_points_garbled_offset_is_a_failure(tmp_path):
+    log = tmp_path / "spec/sweep/ss_hot_a/run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("sweep offset=0.0o2\nresidual_mv = 0.3\ncode = 1\n")
+    found, failed = sweep.points(tmp_path)
+    assert found == [] and len(failed) == 1 and "not a number" in failed[0]
+
+
+def test_offsets_follow_the_step():
+    small, large = sweep.offsets(1.45e-3), sweep.offsets(2.9e-3)
+    assert small[10] == pytest.approx(1.45e-3)
+    assert large[10] == pytest.approx(2 * small[10])
+    assert all(later > earlier for earlier, later in zip(small, small[1:]))
+
+
 def test_sweep_table_in_steps():
     text = sweep.table({"fast_hot": [(4.0e-3, 3, 0.5), (2.0e-3, 2, 1.6)]}, {"fast_hot": 2.0e-3})
     lines = [line for line in text.splitlines() if line.startswith("fast_hot")]
@@ -123,6 +157,44 @@ def test_crossing_cells_carry_missed_verdicts():
     assert crossings.cell(results, "ss_cold", "delay") == "38.64"
     assert crossings.cell(results, "ss_hot", "delay") == "412 (not met on the schematic)"
     assert crossings.cell(results, "rc_wcs", "delay") == "not measured"
+
+
+def write_corner(folder, corner, values_text=None, trim_log=None):
+    (folder / "spec/trim" / corner).mkdir(parents=True)
+    if values_text is not None:
+        (folder / "spec/values.csv").write_text(values_text)
+    if trim_log is not None:
+        (folder / "spec/trim" / corner / "run.log").write_text(trim_log)
+
+
+def test_corner_result_reads_figures_taps_and_verdicts(tmp_path):
+    write_corner(tmp_path, "ss_cold", "row,where,value,unit,netlist\ndelay,ss_cold,41.2,ns,schematic\n"
+                 "trim_range_plus,ss_cold,22.5,mV,schematic\n", "tap sel=0 v=0.1003\ntap sel=15 v=0.3488\n")
+    text = ("trim ss_cold: range_pos_mv=22.5, step_min_mv=1.41\ndelay ss_cold: delay_ns=41.2\n"
+            "row delay, met on the schematic: 41.2 ns at ss_cold\n"
+            "row trim_range_plus, not met on the schematic: 22.5 mV at ss_cold\n")
+    result = crossings.corner_result("ss_cold", text, tmp_path)
+    assert result["failures"] == []
+    assert result["values"] == {"delay": pytest.approx(41.2), "trim_range_plus": pytest.approx(22.5)}
+    assert result["taps"] == {0: pytest.approx(0.1003), 15: pytest.approx(0.3488)}
+    assert result["verdicts"]["trim_range_plus"][0] == "not met on the schematic"
+    assert crossings.cell({"ss_cold": result}, "ss_cold", "trim_range_plus") == "22.5 (not met on the schematic)"
+
+
+def test_corner_result_keeps_failed_and_missing_runs(tmp_path):
+    write_corner(tmp_path, "ff_hot_low")
+    text = "trim ff_hot_low: timestep too small; see run.log\n"
+    result = crossings.corner_result("ff_hot_low", text, tmp_path)
+    assert any("timestep too small" in line for line in result["failures"])
+    assert any(line.startswith("delay: no run summary") for line in result["failures"])
+    assert any("values.csv" in line for line in result["failures"])
+    assert result["values"] == {} and result["taps"] == {}
+
+
+def test_corner_result_garbled_tap_fails(tmp_path):
+    write_corner(tmp_path, "rc_wcs", "row,where,value,unit,netlist\n", "tap sel=15 v=high\n")
+    result = crossings.corner_result("rc_wcs", "trim rc_wcs: range_pos_mv=24\ndelay rc_wcs: delay_ns=40\n", tmp_path)
+    assert len(result["failures"]) == 1 and "not a number" in result["failures"][0]
 
 
 def test_crossing_table_lists_taps_and_needs_a_row():

@@ -7,6 +7,7 @@ from pathlib import Path
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 TAP = re.compile(r"^tap sel=(\d+) v=(\S+)\s*$")
+WAKE = re.compile(r"^wake (\d+) ok=(\S+) time_us=(\S+) code=(\S+)\s*$")
 SUMMARY = re.compile(r"^(\w+) ([\w.=, -]+?): (.*)$")
 PAIR = re.compile(r"^\w+=[^\s(]+(\(sigma [^)]*\))?$")
 MORE = re.compile(r" and \d+ more$")
@@ -40,6 +41,17 @@ def taps(lines, where="log"):
         match = TAP.match(line.strip())
         if match:
             found[int(match[1])] = number(match[2], where)
+    return found
+
+
+def wakeups(lines, where="log"):
+    """The wake bench's line for each wake-up, as {number: (ok, time in us, code)}."""
+    found = {}
+    for line in lines:
+        match = WAKE.match(line.strip())
+        if match:
+            ok, time, code = (number(text, where) for text in match.group(2, 3, 4))
+            found[int(match[1])] = (ok == 1, time, int(code))
     return found
 
 

@@ -133,6 +133,7 @@ def main(argv):
     parser.add_argument("--corner", action="append", choices=[corner for corner, _ in CORNERS],
                         help="only this corner; the table then goes to build/sweep")
     parser.add_argument("--tenths", help="only these tenths of a step, with commas between them")
+    parser.add_argument("--workers", type=int, default=WORKERS, choices=(1, 2), help="simulations at once")
     args = parser.parse_args(argv[1:])
     corners = args.corner or [corner for corner, _ in CORNERS]
     tenths = sorted({int(word) for word in args.tenths.split(",")}) if args.tenths else list(range(TENTHS))
@@ -143,7 +144,7 @@ def main(argv):
     commit = records.commit(ROOT)
 
     # STEP AT EACH CORNER
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(args.workers) as pool:
         list(pool.map(lambda corner: signoff(["trim", "--corner", corner], OUT / f"trim_{corner}"), corners))
     steps, failures = {}, []
     for corner in corners:
@@ -159,10 +160,10 @@ def main(argv):
     jobs = []
     for corner, step in steps.items():
         values = [offsets(step)[tenth] for tenth in tenths]
-        for part in range(min(WORKERS, len(values))):
-            chosen = ",".join(f"{value:.7g}" for value in values[part::WORKERS])
+        for part in range(min(args.workers, len(values))):
+            chosen = ",".join(f"{value:.7g}" for value in values[part::args.workers])
             jobs.append((corner, OUT / f"{corner}_{part}", ["sweep", "--corner", corner, "--at", f"inject={chosen}"]))
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(args.workers) as pool:
         texts = list(pool.map(lambda job: signoff(job[2], job[1]), jobs))
 
     corner_points, verdicts = {}, {}

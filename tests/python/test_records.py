@@ -22,6 +22,14 @@ def test_garbled_figure_fails():
         records.taps(["tap sel=0 v=nothing"])
 
 
+def test_wakeups_known_answer_and_garbled():
+    lines = ["wake 2 done=0.00013 out=1.32 edges_after_done=0", "wake 2 ok=1 time_us=20.0013 code=1",
+             "wake 3 ok=0 time_us=70 code=-13"]
+    assert records.wakeups(lines) == {2: (True, pytest.approx(20.0013), 1), 3: (False, pytest.approx(70), -13)}
+    with pytest.raises(records.RecordError):
+        records.wakeups(["wake 3 ok=1 time_us=3l code=12"])
+
+
 def test_row_verdicts():
     lines = ["trim typical: 1 run", "row delay, met on the schematic: 38.6 ns at ss_hot", "row kick, not met on the schematic: 1 flips"]
     verdicts = records.row_verdicts(lines)
@@ -170,7 +178,9 @@ def write_corner(folder, corner, values_text=None, trim_log=None):
 def test_corner_result_reads_figures_taps_and_verdicts(tmp_path):
     write_corner(tmp_path, "ss_cold", "row,where,value,unit,netlist\ndelay,ss_cold,41.2,ns,schematic\n"
                  "trim_range_plus,ss_cold,22.5,mV,schematic\n", "tap sel=0 v=0.1003\ntap sel=15 v=0.3488\n")
-    text = ("trim ss_cold: range_pos_mv=22.5, step_min_mv=1.41\ndelay ss_cold: delay_ns=41.2\n"
+    (tmp_path / "spec/wake/ss_cold").mkdir(parents=True)
+    (tmp_path / "spec/wake/ss_cold/run.log").write_text("wake 1 ok=1 time_us=20.0016 code=1\nwake 3 ok=0 time_us=70 code=-15\n")
+    text = ("trim ss_cold: range_pos_mv=22.5, step_min_mv=1.41\ndelay ss_cold: delay_ns=41.2\nwake ss_cold: alarm_ok=0\n"
             "row delay, met on the schematic: 41.2 ns at ss_cold\n"
             "row trim_range_plus, not met on the schematic: 22.5 mV at ss_cold\n")
     result = crossings.corner_result("ss_cold", text, tmp_path)
@@ -179,6 +189,9 @@ def test_corner_result_reads_figures_taps_and_verdicts(tmp_path):
     assert result["taps"] == {0: pytest.approx(0.1003), 15: pytest.approx(0.3488)}
     assert result["verdicts"]["trim_range_plus"][0] == "not met on the schematic"
     assert crossings.cell({"ss_cold": result}, "ss_cold", "trim_range_plus") == "22.5 (not met on the schematic)"
+    assert result["wakes"] == {1: (True, pytest.approx(20.0016), 1), 3: (False, pytest.approx(70), -15)}
+    table = crossings.table({"ss_cold": result}, {}, {})
+    assert [line.split()[-1] for line in table.splitlines() if line.startswith("Code after wake-up")] == ["1", "-15"]
 
 
 def test_corner_result_keeps_failed_and_missing_runs(tmp_path):
@@ -193,7 +206,8 @@ def test_corner_result_keeps_failed_and_missing_runs(tmp_path):
 
 def test_corner_result_garbled_tap_fails(tmp_path):
     write_corner(tmp_path, "rc_wcs", "row,where,value,unit,netlist\n", "tap sel=15 v=high\n")
-    result = crossings.corner_result("rc_wcs", "trim rc_wcs: range_pos_mv=24\ndelay rc_wcs: delay_ns=40\n", tmp_path)
+    text = "trim rc_wcs: range_pos_mv=24\ndelay rc_wcs: delay_ns=40\nwake rc_wcs: alarm_ok=1\n"
+    result = crossings.corner_result("rc_wcs", text, tmp_path)
     assert len(result["failures"]) == 1 and "not a number" in result["failures"][0]
 
 

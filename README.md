@@ -99,13 +99,18 @@ band centre.
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off command), ngspice 45
 with the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator, Icarus Verilog and Yosys. Python 3 with
-pytest runs the measurement code's tests. Only a `SIGNOFF PASS` verdict is signed off. A
+pytest runs the measurement code's tests, and matplotlib draws the plots of `make demo` and
+`make sweep`. Only a `SIGNOFF PASS` verdict is signed off. A
 `SIGNOFF OPEN` verdict means that every failing item is on the pending list in `signoff/pending`.
 
 ```
 make demo    # the whole circuit at typical: one calibration and both decisions, with a PNG
 make test    # what CI runs: build, measurement tests, signoff run on each configuration
+make crossings   # trim and delay benches at the crossing corners, outside CI
+make sweep       # residual over injected offsets across two steps at fast_hot and ss 95 C, outside CI
 ```
+
+The two records take about half an hour each on two cores and write their tables under doc/.
 
 `bash .ci/run` installs what it uses and runs `make test`.
 
@@ -119,4 +124,5 @@ make test    # what CI runs: build, measurement tests, signoff run on each confi
 | python/ftmeas/ | measurement code used by the benches |
 | tests/ | measurement tests, logic bench, planted faults, cases |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
+| crossings/ | configuration of the crossing corners and the sweep, which CI does not run |
 | doc/ | design review and design notes |

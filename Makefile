@@ -10,6 +10,7 @@ all: build
 
 include mk/setup.mk
 include mk/logic.mk
+include mk/records.mk
 
 # BUILD
 build: setup cosim layout

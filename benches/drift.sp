@@ -1,6 +1,7 @@
 Fieldtrim drift bench: band centre of a code kept from one end of the temperature range, read at the other
 .include $ROOT/circuit/ft_chain.spice
 .include $ROOT/benches/drivers.spice
+.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 trtol=3
 
 * SUPPLIES AND BIAS REFERENCE
 Vdda vdda 0 {vdd}

@@ -2,6 +2,7 @@ Fieldtrim sense bench: time constant of the sense filter loaded by the core's in
 .include $ROOT/circuit/ft_chain.spice
 .include $ROOT/circuit/fieldtrim_analog.spice
 .include $ROOT/benches/drivers.spice
+.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 trtol=3
 
 * SUPPLIES AND BIAS REFERENCE
 Vdda vdda 0 {vdd}

@@ -19,10 +19,11 @@ tran 0.5u 10u
 let x = v(tap)[length(v(tap)) - 1]
 set vtap = "$&x"
 
-let lo = $vtap - 15m
-let hi = $vtap + 15m
-let t2 = 10u + 30m / $rate
-let t3 = 10u + 60m / $rate
+* A 3 sigma draw lies near 15 mV, so the ramp spans 25 mV either side.
+let lo = $vtap - 25m
+let hi = $vtap + 25m
+let t2 = 10u + 50m / $rate
+let t3 = 10u + 100m / $rate
 alter @vsense[pwl] = [ 0 $&lo 10u $&lo $&t2 $&hi $&t3 $&lo ]
 tran 0.2u $&t3 0 0.2u
 let vd = v(sense) - v(tap)

@@ -236,6 +236,24 @@ The largest step at slow_cold is 1% under its 2.0 mV row and the smallest at fas
 over the plan's 1.48 mV target, because the step now follows the resistor corner (rppd is about
 10% high at wcs and 10% low at bcs) and the rows allow a spread of 1.35.
 
+The other chain rows with the step bias in, from the schematic with ``signoff sim`` at commit
+417ebdf or 8dd551d (the same netlist):
+
+=========  ======================  ================================================  =======
+Bench      Corner                  Figures                                           CPU (s)
+=========  ======================  ================================================  =======
+trim       typical                 step 1.704 mV to 1.737 mV, range 25.67 mV and     361
+                                   25.83 mV, hysteresis 1.02 steps, no kick flip
+delay      typical                 36.98 ns, 69.7 ns at one step                     45
+delay      slow_cold               38.49 ns, 63.8 ns at one step                     52
+delay      fast_hot                37.56 ns, 85.1 ns at one step                     45
+wake       typical                 supply current 29.58 uA, wake-up 21.0 us, alarm   455
+                                   decides both sides
+residual   typical, nominal draw   0.372 mV after calibration to code 1              352
+=========  ======================  ================================================  =======
+
+The step bias adds 3.4 uA at typical, against the 26.2 uA of the CI run of d1d315b.
+
 Solver stop in the trim bench at slow_cold
 ------------------------------------------
 
@@ -258,15 +276,14 @@ ratios of 0.997 to 1.015 (222 s for the three draws and the nominal run).
 * The bench first stopped on the second draw. Its band at code -2 lay 1.1 mV off the line through
   codes +15 and -15, outside the 0.6 mV margin of the fine window. The margin is now 2.5 mV,
   which costs 8 s to 12 s a corner.
-* In the second draw the band centres at codes +15 and -15 put the pair's own offset near
-  -11.5 mV. That and the -15 mV injected add up to more than code +15 corrects at -40 C (step
-  1.61 mV in this draw). The kept code is +15 at both ends and the band centre is -1.6 mV at
+* In the second draw the band centre at code 0 is -10.26 mV at -40 C. That and the -15 mV
+  injected add up to more than code +15 corrects at -40 C (23.7 mV, step 1.61 mV in this draw). The kept code is +15 at both ends and the band centre is -1.6 mV at
   -40 C itself, so this is the trim range and not drift.
 * In the third draw the band centre at code 0 moved from 5.68 mV at -40 C to 4.50 mV at 95 C. In
   the same draw with the core's unit sources on ``vbp`` instead of ``vbu`` it moved from 5.73 mV
   to 4.30 mV. About 1.2 mV of the 1.85 mV is therefore the core's own offset drift, which a step
-  that is flat over temperature cannot follow. In the first draw the code-0 centre moved from
-  -2.58 mV to -3.20 mV. Since the far end is read with +15 mV and with -15 mV injected, a common
+  that is flat over temperature cannot follow. The code-0 centre moved from -2.58 mV to
+  -3.20 mV in the first draw and from -10.26 mV to -9.25 mV in the second. Since the far end is read with +15 mV and with -15 mV injected, a common
   offset drift adds to one of the two whatever the step ratio is.
 
 The step bias cannot bring this row under 1.5 mV. The offset drift comes from the core (pair and

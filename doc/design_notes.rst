@@ -237,7 +237,7 @@ over the plan's 1.48 mV target, because the step now follows the resistor corner
 10% high at wcs and 10% low at bcs) and the rows allow a spread of 1.35.
 
 The other chain rows with the step bias in, from the schematic with ``signoff sim`` at commit
-417ebdf or 8dd551d (the same netlist):
+417ebdf, 8dd551d or 5d63bcc (the same netlist):
 
 =========  ======================  ================================================  =======
 Bench      Corner                  Figures                                           CPU (s)
@@ -250,9 +250,17 @@ delay      fast_hot                37.56 ns, 85.1 ns at one step                
 wake       typical                 supply current 29.58 uA, wake-up 21.0 us, alarm   455
                                    decides both sides
 residual   typical, nominal draw   0.372 mV after calibration to code 1              352
+offset     typical, 30 draws       hysteresis 0.958 to 1.098 steps, pre-trim offset  1467
+                                   sigma 5.61 mV
 =========  ======================  ================================================  =======
 
 The step bias adds 3.4 uA at typical, against the 26.2 uA of the CI run of d1d315b.
+
+The offset bench at 8dd551d could not read draw 28, whose offset of -15.4 mV lay outside the
+ramp of 15 mV either side of the tap. The ramp now spans 25 mV either side (commit 5d63bcc, where
+the table's offset figures come from), which takes each draw from about 40 s to 49 s. The pre-trim
+sigma was 4.84 mV in the CI run of d1d315b. The step bias changes the order of the mismatch
+draws, so the two sets of draws are not the same parts.
 
 Solver stop in the trim bench at slow_cold
 ------------------------------------------
@@ -289,3 +297,22 @@ ratios of 0.997 to 1.015 (222 s for the three draws and the nominal run).
 The step bias cannot bring this row under 1.5 mV. The offset drift comes from the core (pair and
 loads), and a larger step, which would keep the second draw in range, is held by the 2.0 mV row
 at slow_cold.
+
+Step bias mismatch
+------------------
+
+Every unit shares the step bias's mismatch. We estimated it from operating points of the chain
+at typical, 27 C, with the kit's mismatch models and seeds 1 to 12 (a scratch deck beside the
+benches, not a sign-off run), at commit 8dd551d:
+
+* The unit current spread by 5.2% sigma, the replica's difference current by 5.3%.
+* ``dV`` spread by 2.9%, through the DAC-unit copy that feeds it. This includes the bias's own
+  mismatch, which moves ``vbp`` and so every copy alike.
+* The subtraction added 0.75% and the copy of the difference 0.4%, so the undegenerated 2u/90u
+  pair is not the weak part.
+
+The plan assumed about 3.6%. At 5.2% a part 3 sigma low at fast_hot would have about 19 mV of
+range where the plan asks for 20 mV, although the three fixed draws of the range rows gave
+20.76 mV and more. Doubling the reference device and the replica pair in both width and length
+(4u/4u and 10.66u/8u) brought the estimate only to 4.6% (``dV`` 2.5%), because the bias's own
+mismatch stays. This was not taken to the benches.

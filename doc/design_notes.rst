@@ -175,13 +175,14 @@ Step bias against temperature and process
 
 The first step bias (commit 047d728) held the step within 2.5% to 7.5% over the range, not within
 the 3% that the step ratio row allows. The figures below are from the drift bench on the
-schematic, nominal draw, run with ``signoff sim`` at commit daa5810.
+schematic, nominal draw, run with ``signoff sim`` at commit daa5810. The typical and slow_cold
+CPU times are from the same decks run again in ngspice alone, with the same band records.
 
 ============  ==========  ==========  ==================  =================  ========
 Corner        drift (mV)  step ratio  step at -40 C (mV)  step at 95 C (mV)  CPU (s)
 ============  ==========  ==========  ==================  =================  ========
-typical       1.519       1.045       1.528               1.597              not timed
-slow_cold     0.811       1.024       1.702               1.743              not timed
+typical       1.519       1.045       1.528               1.597              45
+slow_cold     0.811       1.024       1.702               1.743              51
 fast_hot      1.598       1.074       1.325               1.423              44
 ============  ==========  ==========  ==================  =================  ========
 

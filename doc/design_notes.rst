@@ -198,7 +198,7 @@ the tap, -40 C against 95 C) showed where the 4.5% came from:
   difference current fell.
 * The copy of the difference into ``vbu`` added 1.1% and the unit copies 0.2%, from their
   drain voltages.
-* The bench's step, from codes +15 and -15, came out 1.4% above the estimate.
+* The bench's ratio, from codes +15 and -15, came out 1.4% above the estimate's.
 
 The ratio also spread by 5% between slow_cold and fast_hot, partly because the DAC unit
 current that makes ``dV`` rises 1.8% over the range at fast_hot and 0.5% at slow_cold.
@@ -208,7 +208,8 @@ Attempt 1, more rhigh in ``dV`` (operating-point estimate only). With 30% of ``d
 (typical) and 1.010 (fast_hot). With the bench's own offsets added this is about 0.975 to 1.036,
 so fast_hot still misses. The spread grows because rhigh is a larger share of ``dV`` at the wcs
 resistor corner and a smaller one at bcs. The resistance of ``dV`` alone would then differ by a
-factor of 1.44 between slow_cold (-40 C) and fast_hot (95 C), where the step rows allow 1.35.
+factor of 1.44 between slow_cold (-40 C) and fast_hot (95 C), where the plan's step targets
+(at most 2.0 mV and at least 1.48 mV) allow 1.35.
 This was not taken to the benches.
 
 Attempt 2, kept. The difference diode and its copy have no source resistors and are 2u/90u,
@@ -235,7 +236,9 @@ steps, no kick flip, 297 s). The range bench over three draws at fast_hot gave 2
 
 The largest step at slow_cold is 1% under its 2.0 mV row and the smallest at fast_hot is 0.2%
 over the plan's 1.48 mV target, because the step now follows the resistor corner (rppd is about
-10% high at wcs and 10% low at bcs) and the rows allow a spread of 1.35.
+10% high at wcs and 10% low at bcs) and the targets allow a spread of 1.35. The 1.980 mV is
+the step from code 3 to 4 on the top tap, beside 1.870 mV from code 2 to 3, so about 0.05 mV of
+it is the solver's scatter of the trip points at code 3.
 
 The other chain rows with the step bias in, from the schematic with ``signoff sim`` at commit
 417ebdf, 8dd551d or 5d63bcc (the same netlist):
@@ -286,18 +289,20 @@ ratios of 0.997 to 1.015 (222 s for the three draws and the nominal run).
   codes +15 and -15, outside the 0.6 mV margin of the fine window. The margin is now 2.5 mV,
   which costs 8 s to 12 s a corner.
 * In the second draw the band centre at code 0 is -10.26 mV at -40 C. That and the -15 mV
-  injected add up to more than code +15 corrects at -40 C (23.7 mV, step 1.61 mV in this draw). The kept code is +15 at both ends and the band centre is -1.6 mV at
-  -40 C itself, so this is the trim range and not drift.
+  injected add up to more than code +15 corrects at -40 C (23.7 mV, step 1.61 mV in this
+  draw). The kept code is +15 at both ends and the band centre is -1.6 mV at -40 C itself, so
+  this is the trim range and not drift.
 * In the third draw the band centre at code 0 moved from 5.68 mV at -40 C to 4.50 mV at 95 C. In
   the same draw with the core's unit sources on ``vbp`` instead of ``vbu`` it moved from 5.73 mV
   to 4.30 mV. About 1.2 mV of the 1.85 mV is therefore the core's own offset drift, which a step
   that is flat over temperature cannot follow. The code-0 centre moved from -2.58 mV to
-  -3.20 mV in the first draw and from -10.26 mV to -9.25 mV in the second. Since the far end is read with +15 mV and with -15 mV injected, a common
-  offset drift adds to one of the two whatever the step ratio is.
+  -3.20 mV in the first draw and from -10.26 mV to -9.25 mV in the second. Since the far end is
+  read with +15 mV and with -15 mV injected, a common offset drift adds to one of the two
+  whatever the step ratio is.
 
-The step bias cannot bring this row under 1.5 mV. The offset drift comes from the core (pair and
-loads), and a larger step, which would keep the second draw in range, is held by the 2.0 mV row
-at slow_cold.
+The step bias cannot bring this row under 1.5 mV. The offset drift is there with the step bias
+disconnected, and a larger step, which would keep the second draw in range, is held by the
+2.0 mV row at slow_cold. We did not trace the offset drift to a device.
 
 Step bias mismatch
 ------------------

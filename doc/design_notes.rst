@@ -241,7 +241,7 @@ the step from code 3 to 4 on the top tap, beside 1.870 mV from code 2 to 3, so a
 it is the solver's scatter of the trip points at code 3.
 
 The other chain rows with the step bias in, from the schematic with ``signoff sim`` at commit
-417ebdf, 8dd551d or 5d63bcc (the same netlist):
+417ebdf, 8dd551d, 5d63bcc or 2927643 (the same netlist):
 
 =========  ======================  ================================================  =======
 Bench      Corner                  Figures                                           CPU (s)
@@ -256,6 +256,11 @@ wake       typical                 supply current 29.58 uA, wake-up 21.0 us, ala
 residual   typical, nominal draw   0.372 mV after calibration to code 1              352
 offset     typical, 30 draws       hysteresis 0.958 to 1.098 steps, pre-trim offset  1467
                                    sigma 5.61 mV
+wake       slow_cold               alarm decides both sides, wake-up 21.0 us         394
+wake       fast_hot                alarm decides both sides, wake-up 22.0 us,        442
+                                   power-down current 64.9 nA
+inject     slow_cold               0.502 mV at +8 mV (code -3), 0.269 mV at -8 mV    524
+                                   (code 5)
 =========  ======================  ================================================  =======
 
 The step bias adds 3.4 uA at typical, against the 26.2 uA of the CI run of d1d315b.

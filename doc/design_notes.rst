@@ -312,13 +312,14 @@ Step bias against temperature and process
 
 The first step bias (commit 047d728) held the step within 2.5% to 7.5% over the range, not within
 the 3% that the step ratio row allows. The figures below are from the drift bench on the
-schematic, nominal draw, run with ``signoff sim`` at commit daa5810.
+schematic, nominal draw, run with ``signoff sim`` at commit daa5810. The typical and slow_cold
+CPU times are from the same decks run again in ngspice alone, with the same band records.
 
 ============  ==========  ==========  ==================  =================  ========
 Corner        drift (mV)  step ratio  step at -40 C (mV)  step at 95 C (mV)  CPU (s)
 ============  ==========  ==========  ==================  =================  ========
-typical       1.519       1.045       1.528               1.597              not timed
-slow_cold     0.811       1.024       1.702               1.743              not timed
+typical       1.519       1.045       1.528               1.597              45
+slow_cold     0.811       1.024       1.702               1.743              51
 fast_hot      1.598       1.074       1.325               1.423              44
 ============  ==========  ==========  ==================  =================  ========
 
@@ -334,7 +335,7 @@ the tap, -40 C against 95 C) showed where the 4.5% came from:
   difference current fell.
 * The copy of the difference into ``vbu`` added 1.1% and the unit copies 0.2%, from their
   drain voltages.
-* The bench's step, from codes +15 and -15, came out 1.4% above the estimate.
+* The bench's ratio, from codes +15 and -15, came out 1.4% above the estimate's.
 
 The ratio also spread by 5% between slow_cold and fast_hot, partly because the DAC unit
 current that makes ``dV`` rises 1.8% over the range at fast_hot and 0.5% at slow_cold.
@@ -344,7 +345,8 @@ Attempt 1, more rhigh in ``dV`` (operating-point estimate only). With 30% of ``d
 (typical) and 1.010 (fast_hot). With the bench's own offsets added this is about 0.975 to 1.036,
 so fast_hot still misses. The spread grows because rhigh is a larger share of ``dV`` at the wcs
 resistor corner and a smaller one at bcs. The resistance of ``dV`` alone would then differ by a
-factor of 1.44 between slow_cold (-40 C) and fast_hot (95 C), where the step rows allow 1.35.
+factor of 1.44 between slow_cold (-40 C) and fast_hot (95 C), where the plan's step targets
+(at most 2.0 mV and at least 1.48 mV) allow 1.35.
 This was not taken to the benches.
 
 Attempt 2, kept. The difference diode and its copy have no source resistors and are 2u/90u,
@@ -371,7 +373,40 @@ steps, no kick flip, 297 s). The range bench over three draws at fast_hot gave 2
 
 The largest step at slow_cold is 1% under its 2.0 mV row and the smallest at fast_hot is 0.2%
 over the plan's 1.48 mV target, because the step now follows the resistor corner (rppd is about
-10% high at wcs and 10% low at bcs) and the rows allow a spread of 1.35.
+10% high at wcs and 10% low at bcs) and the targets allow a spread of 1.35. The 1.980 mV is
+the step from code 3 to 4 on the top tap, beside 1.870 mV from code 2 to 3, so about 0.05 mV of
+it is the solver's scatter of the trip points at code 3.
+
+The other chain rows with the step bias in, from the schematic with ``signoff sim`` at commit
+417ebdf, 8dd551d, 5d63bcc or 2927643 (the same netlist):
+
+=========  ======================  ================================================  =======
+Bench      Corner                  Figures                                           CPU (s)
+=========  ======================  ================================================  =======
+trim       typical                 step 1.704 mV to 1.737 mV, range 25.67 mV and     361
+                                   25.83 mV, hysteresis 1.02 steps, no kick flip
+delay      typical                 36.98 ns, 69.7 ns at one step                     45
+delay      slow_cold               38.49 ns, 63.8 ns at one step                     52
+delay      fast_hot                37.56 ns, 85.1 ns at one step                     45
+wake       typical                 supply current 29.58 uA, wake-up 21.0 us, alarm   455
+                                   decides both sides
+residual   typical, nominal draw   0.372 mV after calibration to code 1              352
+offset     typical, 30 draws       hysteresis 0.958 to 1.098 steps, pre-trim offset  1467
+                                   sigma 5.61 mV
+wake       slow_cold               alarm decides both sides, wake-up 21.0 us         394
+wake       fast_hot                alarm decides both sides, wake-up 22.0 us,        442
+                                   power-down current 64.9 nA
+inject     slow_cold               0.502 mV at +8 mV (code -3), 0.269 mV at -8 mV    524
+                                   (code 5)
+=========  ======================  ================================================  =======
+
+The step bias adds 3.4 uA at typical, against the 26.2 uA of the CI run of d1d315b.
+
+The offset bench at 8dd551d could not read draw 28, whose offset of -15.4 mV lay outside the
+ramp of 15 mV either side of the tap. The ramp now spans 25 mV either side (commit 5d63bcc, where
+the table's offset figures come from), which takes each draw from about 40 s to 49 s. The pre-trim
+sigma was 4.84 mV in the CI run of d1d315b. The step bias changes the order of the mismatch
+draws, so the two sets of draws are not the same parts.
 
 Solver stop in the trim bench at slow_cold
 ------------------------------------------
@@ -395,21 +430,41 @@ ratios of 0.997 to 1.015 (222 s for the three draws and the nominal run).
 * The bench first stopped on the second draw. Its band at code -2 lay 1.1 mV off the line through
   codes +15 and -15, outside the 0.6 mV margin of the fine window. The margin is now 2.5 mV,
   which costs 8 s to 12 s a corner.
-* In the second draw the band centres at codes +15 and -15 put the pair's own offset near
-  -11.5 mV. That and the -15 mV injected add up to more than code +15 corrects at -40 C (step
-  1.61 mV in this draw). The kept code is +15 at both ends and the band centre is -1.6 mV at
-  -40 C itself, so this is the trim range and not drift.
+* In the second draw the band centre at code 0 is -10.26 mV at -40 C. That and the -15 mV
+  injected add up to more than code +15 corrects at -40 C (23.7 mV, step 1.61 mV in this
+  draw). The kept code is +15 at both ends and the band centre is -1.6 mV at -40 C itself, so
+  this is the trim range and not drift.
 * In the third draw the band centre at code 0 moved from 5.68 mV at -40 C to 4.50 mV at 95 C. In
   the same draw with the core's unit sources on ``vbp`` instead of ``vbu`` it moved from 5.73 mV
   to 4.30 mV. About 1.2 mV of the 1.85 mV is therefore the core's own offset drift, which a step
-  that is flat over temperature cannot follow. In the first draw the code-0 centre moved from
-  -2.58 mV to -3.20 mV. Since the far end is read with +15 mV and with -15 mV injected, a common
-  offset drift adds to one of the two whatever the step ratio is.
+  that is flat over temperature cannot follow. The code-0 centre moved from -2.58 mV to
+  -3.20 mV in the first draw and from -10.26 mV to -9.25 mV in the second. Since the far end is
+  read with +15 mV and with -15 mV injected, a common offset drift adds to one of the two
+  whatever the step ratio is.
 
-The step bias cannot bring this row under 1.5 mV. The offset drift comes from the core (pair and
-loads), and a larger step, which would keep the second draw in range, is held by the 2.0 mV row
-at slow_cold.
-=======
+The step bias cannot bring this row under 1.5 mV. The offset drift is there with the step bias
+disconnected, and a larger step, which would keep the second draw in range, is held by the
+2.0 mV row at slow_cold. We did not trace the offset drift to a device.
+
+Step bias mismatch
+------------------
+
+Every unit shares the step bias's mismatch. We estimated it from operating points of the chain
+at typical, 27 C, with the kit's mismatch models and seeds 1 to 12 (a scratch deck beside the
+benches, not a sign-off run), at commit 8dd551d:
+
+* The unit current spread by 5.2% sigma, the replica's difference current by 5.3%.
+* ``dV`` spread by 2.9%, through the DAC-unit copy that feeds it. This includes the bias's own
+  mismatch, which moves ``vbp`` and so every copy alike.
+* The subtraction added 0.75% and the copy of the difference 0.4%, so the undegenerated 2u/90u
+  pair is not the weak part.
+
+The plan assumed about 3.6%. At 5.2% a part 3 sigma low at fast_hot would have about 19 mV of
+range where the plan asks for 20 mV, although the three fixed draws of the range rows gave
+20.76 mV and more. Doubling the reference device and the replica pair in both width and length
+(4u/4u and 10.66u/8u) brought the estimate only to 4.6% (``dV`` 2.5%), because the bias's own
+mismatch stays. This was not taken to the benches.
+
 Bench run time
 --------------
 

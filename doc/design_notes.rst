@@ -245,6 +245,11 @@ slow_cold is 1.496 mV, the largest at fast_hot 2.012 mV, and the correction at s
 22.57 mV at code +15 and 22.77 mV at code -15. The three corners took 1221 s of CPU, about
 400 s a corner.
 
+On the same commit the wake bench with the extracted core decides correctly at the three
+corners, calibrates in 21.00 us, and draws at most 27.32 uA enabled and 62.3 nA powered down,
+both at fast_hot (1559 s of CPU for the three corners). The injected-offset bench at slow_cold
+leaves 0.383 mV with +8 mV injected and 0.277 mV with -8 mV (662 s of CPU).
+
 Every CPU time above is the user time of the whole ``signoff sim`` command, which includes
 netlisting and, for the extracted core, about a second of extraction. Runs of one corner used
 one core, and runs of several corners used two.

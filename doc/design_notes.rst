@@ -246,9 +246,11 @@ slow_cold is 1.496 mV, the largest at fast_hot 2.012 mV, and the correction at s
 400 s a corner.
 
 On the same commit the wake bench with the extracted core decides correctly at the three
-corners, calibrates in 21.00 us, and draws at most 27.32 uA enabled and 62.3 nA powered down,
+corners, is done and decides within 21.00 us of the power-down release, and draws at most 27.32 uA enabled and 62.3 nA powered down,
 both at fast_hot (1559 s of CPU for the three corners). The injected-offset bench at slow_cold
-leaves 0.383 mV with +8 mV injected and 0.277 mV with -8 mV (662 s of CPU).
+leaves 0.383 mV with +8 mV injected and 0.277 mV with -8 mV (662 s of CPU). Over the 30
+mismatch draws of the offset bench at typical the band stays between 0.967 and 1.081 steps, and
+the offset before trim has a sigma of 4.02 mV (1369 s of CPU on two cores).
 
 Every CPU time above is the user time of the whole ``signoff sim`` command, which includes
 netlisting and, for the extracted core, about a second of extraction. Runs of one corner used

@@ -178,8 +178,9 @@ sensitive, so any later layout change near these lines must be checked against t
 Extracted core against its schematic
 ------------------------------------
 
-We ran the delay bench at typical on commit 6347991 once with the extracted core and once with
-its schematic (``signoff sim --schematic``). The schematic core no longer carries estimated wire
+Every run in this note used the circuits, benches and layout of commit 6347991 (the later
+commits change this document alone). We ran the delay bench at typical once with the extracted
+core and once with its schematic (``signoff sim --schematic``). The schematic core no longer carries estimated wire
 loads, and the bias, DAC and output stage are schematics in both runs. Magic extracts 1351 fF of
 wiring capacitance in the core (the ``ft_core.wiring_fF`` figure of the sign-off).
 
@@ -208,7 +209,7 @@ wiring capacitance in the core (the ``ft_core.wiring_fF`` figure of the sign-off
 The extracted core is 19% slower at 10 mV of overdrive, and the run takes 21% more CPU time.
 At slow_cold and fast_hot the extracted core gives 43.94 ns and 45.29 ns at 10 mV and 75.75 ns
 and 83.57 ns at one step (102 s of CPU for both corners), so the delay row keeps a wide margin
-at every corner. The core bench on the same commit gives 40.80 ns with the extracted core and
+at every corner. The core bench gives 40.80 ns with the extracted core and
 34.01 ns with its schematic at typical, with bands of 1.79 mV in both, in 20.4 s and 14.6 s of
 CPU.
 
@@ -238,16 +239,15 @@ show it:
 Both views meet the 1.5 mV residual row on these draws. The extracted sample 1 sits 6 uV under
 the 0.75 mV stretch row at typical.
 
-The trim bench with the extracted core, on commit ff264eb (the same circuits and layout as
-6347991), meets every trim row at the three corners. The band is 1.018, 1.034 and 1.020 steps
+The trim bench with the extracted core meets every trim row at the three corners. The band is 1.018, 1.034 and 1.020 steps
 at typical, slow_cold and fast_hot, and no output flips at the carry. The smallest step at
 slow_cold is 1.496 mV, the largest at fast_hot 2.012 mV, and the correction at slow_cold is
 22.57 mV at code +15 and 22.77 mV at code -15. The three corners took 1221 s of CPU, about
 400 s a corner.
 
-On the same commit the wake bench with the extracted core decides correctly at the three
-corners, is done and decides within 21.00 us of the power-down release, and draws at most 27.32 uA enabled and 62.3 nA powered down,
-both at fast_hot (1559 s of CPU for the three corners). The injected-offset bench at slow_cold
+The wake bench with the extracted core decides correctly at the three corners, within 21.003 us
+of the power-down release, and draws at most 27.32 uA enabled and 62.3 nA powered down, both at
+fast_hot (1559 s of CPU for the three corners). The injected-offset bench at slow_cold
 leaves 0.383 mV with +8 mV injected and 0.277 mV with -8 mV (662 s of CPU). Over the 30
 mismatch draws of the offset bench at typical the band stays between 0.967 and 1.081 steps, and
 the offset before trim has a sigma of 4.02 mV (1369 s of CPU on two cores).

@@ -180,9 +180,10 @@ Extracted core against its schematic
 
 Every run in this note used the circuits, benches and layout of commit 6347991 (the later
 commits change this document alone). We ran the delay bench at typical once with the extracted
-core and once with its schematic (``signoff sim --schematic``). The schematic core no longer carries estimated wire
-loads, and the bias, DAC and output stage are schematics in both runs. Magic extracts 1351 fF of
-wiring capacitance in the core (the ``ft_core.wiring_fF`` figure of the sign-off).
+core and once with its schematic (``signoff sim --schematic``). The schematic core no longer
+carries estimated wire loads, and the bias, DAC and output stage are schematics in both runs.
+Magic extracts 1351 fF of wiring capacitance in the core (the ``ft_core.wiring_fF`` figure of
+the sign-off).
 
 .. list-table::
    :header-rows: 1
@@ -239,11 +240,11 @@ show it:
 Both views meet the 1.5 mV residual row on these draws. The extracted sample 1 sits 6 uV under
 the 0.75 mV stretch row at typical.
 
-The trim bench with the extracted core meets every trim row at the three corners. The band is 1.018, 1.034 and 1.020 steps
-at typical, slow_cold and fast_hot, and no output flips at the carry. The smallest step at
-slow_cold is 1.496 mV, the largest at fast_hot 2.012 mV, and the correction at slow_cold is
-22.57 mV at code +15 and 22.77 mV at code -15. The three corners took 1221 s of CPU, about
-400 s a corner.
+The trim bench with the extracted core meets every trim row at the three corners. The band is
+1.018, 1.034 and 1.020 steps at typical, slow_cold and fast_hot, and no output flips at the
+carry. The smallest step at slow_cold is 1.496 mV, the largest at fast_hot 2.012 mV, and the
+correction at slow_cold is 22.57 mV at code +15 and 22.77 mV at code -15. The three corners took
+1221 s of CPU, about 400 s a corner.
 
 The wake bench with the extracted core decides correctly at the three corners, within 21.003 us
 of the power-down release, and draws at most 27.32 uA enabled and 62.3 nA powered down, both at

@@ -238,7 +238,10 @@ show it:
      - 1.70 to 1.74 mV
 
 Both views meet the 1.5 mV residual row on these draws. The extracted sample 1 sits 6 uV under
-the 0.75 mV stretch row at typical.
+the 0.75 mV stretch row at typical. With the extracted core and the row's three draws, the
+residual is 0.159 mV to 0.418 mV at slow_cold and 0.153 mV to 0.451 mV at fast_hot, with bands of
+1.48 mV to 1.52 mV and 1.91 mV to 1.95 mV (2262 s of CPU for the six draws). The third draw at
+typical was not run.
 
 The trim bench with the extracted core meets every trim row at the three corners. The band is
 1.018, 1.034 and 1.020 steps at typical, slow_cold and fast_hot, and no output flips at the

@@ -8,6 +8,8 @@ Vddd vddd 0 {vdd}
 * digital domain, where a held clock makes no analog edge. The logic holds every flop once done
 * is high, so the stopped clock changes nothing there. The phase puts each rising edge 1 ns
 * before the microsecond, one period after a release of pd at the microsecond.
+* The enable is taken on the falling edge of the free clock, as in a clock-gating cell. A plain
+* AND would pass the high half that is under way at the release, an edge 2 ns after it.
 Vclk_control clk_control 0 0
 Aosc clk_control clk_free clock_source
 .model clock_source d_osc cntl_array=[-1 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=180.36
@@ -15,7 +17,12 @@ Aosc clk_control clk_free clock_source
 Arun done_d done_n clock_inverter
 .model clock_inverter d_inverter rise_delay=1p fall_delay=1p
 Apd pd_d pd_n clock_inverter
-Agate [clk_free done_n pd_n] clk_run clock_gate
+Aenable [done_n pd_n] enable clock_enable
+.model clock_enable d_and rise_delay=1p fall_delay=1p
+Afree clk_free clk_free_n clock_inverter
+Aenable_flop enable clk_free_n null null enable_q null enable_flop
+.model enable_flop d_dff clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p
+Agate [clk_free enable_q] clk_run clock_gate
 .model clock_gate d_and rise_delay=1p fall_delay=1p
 Aclk [clk_run] [clk_src] clock_driver
 .model clock_driver dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n

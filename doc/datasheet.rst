@@ -118,6 +118,13 @@ input when ``done`` is seen. The worst case is 48 cycles, 48 us at 1 MHz.
      - 2
      - the rounded mean is loaded and ``cal`` falls, then ``done`` rises and the clock stops
 
+A search near the end of the trim range takes one more cycle a code. With 19 mV injected between
+the tap and the inn device, the wake bench of 5b9062a (schematic, nominal draw) calibrated to
+code 13 in 32.0 us at slow_cold, code 12 in 31.0 us at typical and code 11 in 30.0 us at
+fast_hot, each with a correct decision at ``done``. That bench's clock gave its first edge just
+after the release of ``pd``. With the first edge one period later, as in the first cut, the same
+wake-up took 32.0 us at typical and 33.0 us at slow_cold (98a7ac3); fast_hot was not rerun.
+
 Trim range and step
 -------------------
 

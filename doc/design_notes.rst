@@ -127,11 +127,115 @@ point by less than 0.01 mV.
 
 The solver settings of the convergence note above now sit in each deck as its own ``.options``
 line, and the configuration's ``[spice]`` options are empty. Every bench still uses them. A
-chain bench without them was not tried at slow_cold, so none was loosened.
+bench without them was not tried at slow_cold, so none was loosened. The delay, offset and trim
+benches changed only by that line and were not rerun for the table below.
 
-CPU time of one run at typical, from the same machine, one run after the other:
+The table gives the CPU time of one ``signoff sim`` at typical on the schematics, with ``-j 1``,
+for the first cut (b3a10ba) and for the faster decks, on the same machine. The residual and inject
+runs of both were made one after the other, on the decks of 5b9062a. The wake run of the first cut
+came later, and the wake figure now is from the deck with the clock-gate fix of the next note
+(98a7ac3, run from a copy of that deck that differs only in a comment and one instance name).
+The time is the user and system time of the whole command from GNU time, so it
+holds ngspice and a few seconds of signoff itself, because signoff's sim command records no run
+time and its report gives wall time per check only.
 
-RUN_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - First cut (CPU s)
+     - Now (CPU s)
+     - First cut figures
+     - Figures now
+   * - residual
+     - 3 draws
+     - 930.2
+     - 294.5
+     - residual 0.4309, 0.6482, 0.4198 mV at codes 1, 7, -2
+     - residual 0.4308, 0.6483, 0.4197 mV at codes 1, 7, -2
+   * - inject
+     - 1
+     - 555.7
+     - 200.6
+     - 0.6150 mV at code -3 (+8 mV), 0.3817 mV at code 6 (-8 mV)
+     - 0.6152 mV at code -3, 0.3819 mV at code 6
+   * - wake
+     - 1
+     - 424.9
+     - 250.7
+     - SEL 15 and SEL 0 done at 21.0 us each, code 1, 58,591 time points
+     - SEL 15 and SEL 0 at 21.0 us each, code 1, and the third wake-up at 32.0 us, code 12
+
+The residual and inject benches take 32% and 36% of their first-cut time, and their figures
+moved by at most 0.0002 mV. The wake bench takes 59%, because it now holds a third wake-up of 32
+cycles (about 40% of its time points), so it misses the aim of half. Nearly every time point of
+a calibration lies within 2 ns of a clock edge. At two edges of the typical run there were about
+110 points each, at steps near 8 ps, with the solver settings above. Whether a looser charge
+tolerance or truncation-error factor would hold at slow_cold was not tried.
+
+Extra clock edge at the release of pd
+-------------------------------------
+
+With the faster benches the first two wake-ups of the wake bench finished in 20.0 us, against
+21.0 us in the first cut, with the same codes. The gate was a plain AND of the free clock with
+``pd`` low and ``done`` low. The free clock was high at the release, so the gate passed an edge
+about 2 ns after it, and the logic counted it as the first settle cycle. The settle phase then
+lasted 5 us, and the wake-up time was measured at the most favourable phase of the clock. The
+enable is now taken into a flop on the falling edge of the free clock, as in a clock-gating cell,
+so the first edge comes one period after the release as in the first cut. The wake bench then
+gives 21.0 us, 21.0 us and 32.0 us at typical (98a7ac3, schematic). The residual, inject,
+crossing and sweep runs recorded here were made before this fix, at 5b9062a and 963ca6e.
+
+Longest wake-up
+---------------
+
+The nominal draw calibrates to code +1 in about 21 us, so the wake row never saw a search near the end
+of the trim range. The wake bench now has a third wake-up at SEL 9 with 19 mV between the tap and
+the inn device, from a plain source as in the inject bench. The sense level is 25 mV below the
+threshold, so ``out`` must stay low from ``done`` on. The offset is fixed, because the trim step
+is meant to be nearly flat over temperature (1.45 mV to 2.0 mV at every corner), which puts the
+search at about code 10 to 13. Each wake-up prints its code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes of the three wake-ups
+     - ``wake_us``
+     - ``alarm_ok``
+     - ``idd_on_ua``
+     - ``idd_pd_na``
+     - CPU s
+   * - typical
+     - 1, 1, 12
+     - 31.0
+     - 1
+     - 26.21
+     - 2.73
+     - 272.3
+   * - slow_cold
+     - 1, 1, 13
+     - 32.0
+     - 1
+     - 25.69
+     - 0.47
+     - 223.6
+   * - fast_hot
+     - 1, 1, 11
+     - 30.0
+     - 1
+     - 27.27
+     - 62.83
+     - 240.4
+
+These are from the schematics, deck of 5b9062a, nominal draw, before the clock-gate fix above,
+which added one period to each wake-up. With the fix, typical gave 21.0, 21.0 and 32.0 us in
+250.7 CPU s, and slow_cold 21.0, 21.0 and 33.0 us at the same codes, ``alarm_ok`` 1, in 249.2 CPU s
+(98a7ac3, schematic). fast_hot was not rerun with it. The wake-up time grows by one cycle a code,
+and the longest, 33.0 us at code 13 at slow_cold, is 27 us inside the 60 us limit. At the crossing
+corners the third wake-up lands at codes 10 to 14 (see the Crossing
+corners record).
 
 Logic outputs lost across a reset of the bench
 ----------------------------------------------

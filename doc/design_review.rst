@@ -38,7 +38,9 @@ First review
        I_u / gm and the range is 15 steps.
      - Trim bench at every corner (``trim_range_plus``, ``trim_range_minus``, ``trim_step``) and
        the project rows ``step_cold`` (at least 1.40 mV at -40 C) and ``step_hot`` (at most
-       2.1 mV at 95 C). The crossing runs are not built yet and are listed as pending.
+       2.1 mV at 95 C). ``make crossings`` runs the trim bench at six crossing corners (Crossing
+       corners record, 963ca6e, schematic, nominal draw): range 22.2 mV to 30.5 mV, steps
+       1.476 mV to 2.087 mV, every row met.
    * - 3
      - Rounding the mean of two integer codes resolves one step, not half, when the hysteresis is
        near an even number of steps. At fast_hot with a 2.3 mV step about 30% of draws missed
@@ -64,14 +66,15 @@ First review
      - major
      - The step is set by the unit current sources, long devices of at least 10 um2 each.
      - Trim bench trip points at every carry (codes 0, +-1, +-2, +-3, +-4, +-7, +-8, +-15) with
-       ``step_max_mv`` and ``step_min_mv``. Mismatch samples in the crossing runs are not built
-       yet and are listed as pending.
+       ``step_max_mv`` and ``step_min_mv``. The crossing runs take the nominal draw only, so
+       mismatch samples there are still not run.
    * - 6
      - Fast and cold gives the smallest overdrive and so the smallest range, and no CI corner
        runs there.
      - minor
      - Size the step at ff and -40 C too.
-     - Crossing run at ff, -40 C (``make crossings``), not built yet and listed as pending.
+     - Crossing run at ff, -40 C, 1.32 V (``make crossings``, 963ca6e, schematic): range
+       22.2 mV and 22.4 mV, smallest step 1.476 mV, met.
    * - 7
      - The CI time could not be checked from the plan.
      - minor
@@ -174,8 +177,8 @@ were reviewed the same way, on the circuits and logic as built.
        steering leaves a step of 0.786 of a unit current and slow_cold had only 1.2% of margin.
      - minor
      - The unit sources and keepers were shortened from 13 um to 12.5 um, 4% more current.
-     - Trim bench run once at ff, -40 C, 1.08 V (the crossing runs are listed as pending);
-       row ``step_hot`` guards the other end.
+     - Trim bench run once at ff, -40 C, 1.08 V; the crossing run at ff, -40 C, 1.32 V gives
+       a smallest step of 1.476 mV (963ca6e, schematic). Row ``step_hot`` guards the other end.
 
 Checked and found sound in this review: the one-sided band in the rounding (error at most half
 a step with a band of one step), the Schmitt thresholds on either side of mid-supply at ss and ff,

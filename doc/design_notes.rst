@@ -134,7 +134,8 @@ The table gives the CPU time of one ``signoff sim`` at typical on the schematics
 for the first cut (b3a10ba) and for the faster decks, on the same machine. The residual and inject
 runs of both were made one after the other, on the decks of 5b9062a. The wake run of the first cut
 came later, and the wake figure now is from the deck with the clock-gate fix of the next note
-(98a7ac3, run from a copy of that deck that differs only in a comment and one instance name).
+(98a7ac3, run from a copy of that deck that differs only in a comment and one instance name; the
+committed text gave the same first wake-up, 21.0 us).
 The time is the user and system time of the whole command from GNU time, so it
 holds ngspice and a few seconds of signoff itself, because signoff's sim command records no run
 time and its report gives wall time per check only.

@@ -51,7 +51,9 @@ First review
        band equals one step by construction.
      - Project rows ``hysteresis`` (trim bench, every corner, 0.8 to 1.2 steps) and
        ``hysteresis_mismatch`` (offset bench, 30 draws); rows ``residual_offset``. The recorded
-       sweep of injected offset across two steps is not built yet and is listed as pending.
+       sweep of injected offset across two steps in tenths (Injected-offset sweep record,
+       963ca6e, schematic, nominal draw) gives at most 0.916 mV at fast_hot and 0.930 mV at
+       ss, 1.08 V, 95 C.
    * - 4
      - A trim switch in the drain dumps about 4 fC into a decision node when the 8-unit group
        turns on, an 80 mV kick that flips the latch early.

@@ -110,7 +110,8 @@ make crossings   # trim and delay benches at the crossing corners, outside CI
 make sweep       # residual over injected offsets across two steps at fast_hot and ss 95 C, outside CI
 ```
 
-The two records take about half an hour each on two cores and write their tables under doc/.
+On two cores `make crossings` took 33 minutes (3,840 CPU s) and `make sweep` 40 minutes
+(4,000 CPU s) at 963ca6e. Each writes its table under doc/ and names the commit it ran on.
 
 `bash .ci/run` installs what it uses and runs `make test`.
 

@@ -186,7 +186,8 @@ lasted 5 us, and the wake-up time was measured at the most favourable phase of t
 enable is now taken into a flop on the falling edge of the free clock, as in a clock-gating cell,
 so the first edge comes one period after the release as in the first cut. The wake bench then
 gives 21.0 us, 21.0 us and 32.0 us at typical (98a7ac3, schematic). The residual, inject,
-crossing and sweep runs recorded here were made before this fix, at 5b9062a and 963ca6e.
+crossing and sweep runs recorded here were made before this fix, at 5b9062a and 963ca6e. The
+residual bench at typical with the fix gave the same three residuals to 0.0001 mV, in 256.3 CPU s.
 
 Longest wake-up
 ---------------
@@ -233,7 +234,8 @@ search at about code 10 to 13. Each wake-up prints its code.
 These are from the schematics, deck of 5b9062a, nominal draw, before the clock-gate fix above,
 which added one period to each wake-up. With the fix, typical gave 21.0, 21.0 and 32.0 us in
 250.7 CPU s, and slow_cold 21.0, 21.0 and 33.0 us at the same codes, ``alarm_ok`` 1, in 249.2 CPU s
-(98a7ac3, schematic). fast_hot was not rerun with it. The wake-up time grows by one cycle a code,
+(98a7ac3, schematic), and fast_hot 21.0, 21.0 and 31.0 us in 235.8 CPU s. The wake-up time grows
+by one cycle a code,
 and the longest, 33.0 us at code 13 at slow_cold, is 27 us inside the 60 us limit. At the crossing
 corners the third wake-up lands at codes 10 to 14 (see the Crossing
 corners record).

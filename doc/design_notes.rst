@@ -235,10 +235,9 @@ These are from the schematics, deck of 5b9062a, nominal draw, before the clock-g
 which added one period to each wake-up. With the fix, typical gave 21.0, 21.0 and 32.0 us in
 250.7 CPU s, and slow_cold 21.0, 21.0 and 33.0 us at the same codes, ``alarm_ok`` 1, in 249.2 CPU s
 (98a7ac3, schematic), and fast_hot 21.0, 21.0 and 31.0 us in 235.8 CPU s. The wake-up time grows
-by one cycle a code,
-and the longest, 33.0 us at code 13 at slow_cold, is 27 us inside the 60 us limit. At the crossing
-corners the third wake-up lands at codes 10 to 14 (see the Crossing
-corners record).
+by one cycle a code, and the longest, 33.0 us at code 13 at slow_cold, is 27 us inside the 60 us
+limit. At the crossing corners the third wake-up lands at codes 10 to 14 (see the Crossing corners
+record).
 
 Logic outputs lost across a reset of the bench
 ----------------------------------------------

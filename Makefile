@@ -29,10 +29,9 @@ pytest: setup
 signoff: build
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  $(SIGNOFF) run $$config | tee build/$$(basename $$config .toml)-signoff.txt; \
+	  TIMEFORMAT="$$config: signoff run %0R s wall, %0U s user and %0S s system CPU"; \
+	  time $(SIGNOFF) run $$config | tee build/$$(basename $$config .toml)-signoff.txt; \
 	  result=$${PIPESTATUS[0]}; \
-	  echo "$$config: signoff run wall time $$(( $$(date +%s) - start )) s"; \
 	  [ $$result -eq 0 ] || status=$$result; \
 	done; exit $$status
 

@@ -37,10 +37,9 @@ First review
      - Linear trim. Each trim transistor has its own steered unit current, so the step is
        I_u / gm and the range is 15 steps.
      - Trim bench at every corner (``trim_range_plus``, ``trim_range_minus``, ``trim_step``) and
-       the project rows ``step_cold`` (at least 1.40 mV at -40 C) and ``step_hot`` (at most
-       2.1 mV at 95 C). ``make crossings`` runs the trim bench at six crossing corners (Crossing
-       corners record, 963ca6e, schematic, nominal draw): range 22.2 mV to 30.5 mV, steps
-       1.476 mV to 2.087 mV, every row met.
+       the project rows ``step_min`` (at least 1.40 mV) and ``step_max`` (at most 2.0 mV) at
+       every corner. ``make crossings`` runs the trim bench at six crossing corners (Crossing
+       corners record, @@XC).
    * - 3
      - Rounding the mean of two integer codes resolves one step, not half, when the hysteresis is
        near an even number of steps. At fast_hot with a 2.3 mV step about 30% of draws missed
@@ -131,12 +130,12 @@ Second review
        threshold mismatch does not. A part with 4 mV of offset trimmed at -40 C drifts to
        2.2 mV of residual at 95 C.
      - major
-     - Still open, and listed. The case holds for the first cut: the offset bench at typical
-       process and 1.2 V gives a step of 1.519 mV at -40 C and 1.991 mV at 95 C, so a code of 3
-       set cold moves the trip point by 1.4 mV when hot. A unit current that tracks the pair's gm
-       (for example from a replica pair unbalanced by a string voltage) would hold the step flat.
-     - A run that calibrates at -40 C and measures that code at 95 C is not built yet and is
-       listed as pending.
+     - Fixed for the step. The first cut's drift bench gave a step ratio of 1.31 and a drift of
+       5.3 mV to 5.65 mV with 15 mV injected. ft_step makes the unit current track the pair's gm
+       (findings 8 to 10 below), and the step ratio is now within 0.97 to 1.03 at every corner.
+       Over three draws at typical the kept code still moves up to 1.67 mV, because the core's
+       own offset drifts with temperature in one draw, and that row is listed as pending.
+     - Drift bench (``drift``) with rows ``drift``, ``step_ratio`` and ``drift_mismatch``.
 
 Review of the changes
 ---------------------
@@ -172,15 +171,15 @@ were reviewed the same way, on the circuits and logic as built.
        capacitance, and the sign-off uses a tighter charge tolerance and truncation-error factor.
        The stopped ramps then complete. The rppd at that node is part of the cause, see the design
        notes.
-     - Trim bench at slow_cold (rows ``trim_range_plus``, ``trim_range_minus``, ``step_cold``,
+     - Trim bench at slow_cold (rows ``trim_range_plus``, ``trim_range_minus``, ``step_min``,
        ``hysteresis``, ``kick``).
    * - 3
      - At ff, -40 C and 1.08 V the 1 to 2 step was 1.383 mV, under the 1.40 mV floor, because the
        steering leaves a step of 0.786 of a unit current and slow_cold had only 1.2% of margin.
      - minor
      - The unit sources and keepers were shortened from 13 um to 12.5 um, 4% more current.
-     - Trim bench run once at ff, -40 C, 1.08 V; the crossing run at ff, -40 C, 1.32 V gives
-       a smallest step of 1.476 mV (963ca6e, schematic). Row ``step_hot`` guards the other end.
+     - Trim bench run once at ff, -40 C, 1.08 V, and the crossing run at ff, -40 C, 1.32 V
+       (@@XF). Row ``step_min`` holds the floor at every corner.
 
 Checked and found sound in this review: the one-sided band in the rounding (error at most half
 a step with a band of one step), the Schmitt thresholds on either side of mid-supply at ss and ff,
@@ -188,3 +187,94 @@ the hysteresis at slow_cold and fast_hot, the steering at the bottom tap and the
 test at both extremes, the counter and sum widths, the 16 back steps against the 12 needed at a
 lag of 5 codes, the load, release and done sequence, the 48-cycle wake budget, and the power-down
 current of the added devices.
+
+Review after the first landing
+------------------------------
+
+A third review read the specification, the updated plan and the first cut's netlists, benches,
+logic and CI run, looking for faults between the parts at the limits and against the budgets.
+Nothing was simulated in that review. Findings 8 to 14 and the runs that now cover them follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 8
+     - A step referenced to gm still drifts if its reference voltage is made of rppd alone,
+       because rppd grows 2% from -40 C to 95 C. At the slow corner a 20 mV offset trimmed cold
+       at code 12 ends at 1.58 mV when hot.
+     - major
+     - ft_step. ``dV`` is one DAC unit current through rppd with 10% rhigh in series. The plan's 7%
+       left the step 4.5% larger at 95 C, because the replica's own compression and the
+       subtracting mirror add to the rppd drift (design notes, Step bias against temperature and
+       process).
+     - Drift bench (``drift``): rows ``drift`` (at most 1.5 mV with 15 mV injected, every corner)
+       and ``step_ratio`` (0.97 to 1.03, every corner).
+   * - 9
+     - The mismatch of the replica and its mirrors is shared by every unit and does not average.
+       A part 3 sigma low at fast_hot has a 1.25 mV step and 18.7 mV of range, and the trim rows
+       ran the nominal draw only.
+     - major
+     - The subtracting mirror has 60 um2 devices, degenerated by rppd to an effective gm/Id of
+       about 6, because a device at gm/Id 6 leaves the replica no drain headroom at slow_cold.
+       The step is about 1.5 mV at fast_hot and 1.98 mV at slow_cold. An operating-point estimate
+       over 12 seeds gave 5.2% sigma on the unit current, more than the 3.6% assumed here (design
+       notes, Step bias mismatch).
+     - Trim bench rows ``step_min`` (at least 1.40 mV) and ``step_max`` (at most 2.0 mV) at
+       every corner, in place of ``step_cold`` and ``step_hot``; range bench rows
+       ``range_plus_mismatch`` and ``range_minus_mismatch`` (at least 20 mV at codes +15 and
+       -15, three fixed draws at fast_hot).
+   * - 10
+     - A drift bench on the nominal draw cannot fail on the circuit it is meant to fix. The
+       nominal draw keeps code +1, where offset and trim both scale with 1/gm, and moves only
+       0.11 mV from -40 C to 95 C.
+     - major
+     - The drift bench injects +15 mV and -15 mV between ``tap`` and ``inn``, so the kept code
+       is near 9, and reads the far-end band centre of the near-end code both ways.
+     - Drift bench at every corner (row ``drift``) and over three draws at typical (row
+       ``drift_mismatch``, not met and listed as pending with its best figure, because the
+       core's own offset drift in one draw and the trim range in another add to the far-end
+       centre). The first cut's figures were recorded before the step bias went in: drift
+       5.30 mV to 5.65 mV and step ratio 1.31 at the three corners (design notes, Trim step drift
+       over temperature).
+   * - 11
+     - The CI time budget could not hold the drift, core, model and flow runs. A calibration cost
+       about 4.3 core-minutes because the bench clock ran through the whole transient.
+     - major
+     - The bench clock runs only while a calibration runs, gated by ``pd`` and ``done`` in the
+       bench's digital domain, and the ramps run at 100 mV/ms in one run. The drift bench uses
+       the chain with forced codes and DC sweeps. The extracted core's slowdown was measured on
+       the delay bench first (21% more CPU time).
+     - ``make test`` prints the wall and CPU time of each ``signoff run``, and CI prints its own
+       wall time. The CPU time of each changed bench at typical before and after is in the design
+       notes (Bench run time): residual 930 s to 295 s, inject 556 s to 201 s, wake 425 s to
+       251 s with a third, long wake-up added.
+   * - 12
+     - The model bench's only figure cannot move under a circuit slip, because the model is
+       refitted from the same transistors.
+     - minor
+     - The model bench will also print the fitted model's own figures, held by project rows.
+     - Not built yet. The model and its circuit fault are listed as pending.
+   * - 13
+     - The wake row was measured on a part whose search is short. The nominal draw calibrates to
+       code +1 in 21 us, and a part near the end of the trim range needs about 48 cycles.
+     - major
+     - The wake bench has a third wake-up with 19 mV injected between ``tap`` and ``inn``
+       through the inject topology, which calibrates to about code 12. ``wake_us`` is the
+       longest of the three wake-ups, and ``alarm_ok`` needs every decision right at ``done``
+       with no edge of ``out`` after it.
+     - Wake bench at every corner (rows ``wake_time``, ``function`` and ``function_typical``).
+   * - 14
+     - The specification asks for the project's own scripts for LU.b and the wide-metal spacing,
+       which would copy a check that the sign-off makes.
+     - minor
+     - No copy is written. signoff's drc runs the kit's deck with its FEOL and recommended rules,
+       so LU.b, M1.e, M1.f, Mx.e, Mx.f and TM2.bR are judged on every layout, and the layout
+       script draws to these rules by construction.
+     - signoff's drc on the drawn core (``signoff/fieldtrim_core.toml``). The README says why
+       the project has no rule script of its own.

@@ -1,4 +1,4 @@
-"""Runs the wake bench at typical and plots the two calibrations."""
+"""Runs the wake bench at typical and plots its three calibrations."""
 import subprocess
 import sys
 from pathlib import Path
@@ -55,7 +55,7 @@ def main():
     axes[2].plot(micro, out)
     axes[2].set_ylabel("out (V)")
     axes[2].set_xlabel("time (us)")
-    axes[0].set_title("Wake bench, typical: SEL 15 then SEL 0 (schematic)")
+    axes[0].set_title("Wake bench, typical: SEL 15, SEL 0, then SEL 9 with 19 mV injected (extracted core)", fontsize=9)
     figure.tight_layout()
     PLOT.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(PLOT, dpi=90)

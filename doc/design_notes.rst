@@ -549,9 +549,9 @@ about 2 ns after it, and the logic counted it as the first settle cycle. The set
 lasted 5 us, and the wake-up time was measured at the most favourable phase of the clock. The
 enable is now taken into a flop on the falling edge of the free clock, as in a clock-gating cell,
 so the first edge comes one period after the release as in the first cut. The wake bench then
-gives 21.0 us, 21.0 us and 32.0 us at typical (98a7ac3, schematic). The residual, inject,
-crossing and sweep runs recorded here were made before this fix, at 5b9062a and 963ca6e. The
-residual bench at typical with the fix gave the same three residuals to 0.0001 mV, in 256.3 CPU s.
+gives 21.0 us, 21.0 us and 32.0 us at typical (98a7ac3, schematic). The residual and inject
+runs recorded here were made before this fix, at 5b9062a. The crossing and sweep records were
+made again after it, at 3a0fa52, with the step bias and the extracted core. The residual bench at typical with the fix gave the same three residuals to 0.0001 mV, in 256.3 CPU s.
 
 Longest wake-up
 ---------------
@@ -627,3 +627,17 @@ The residual, inject and wake benches read the first ``out`` edge after a ramp s
 output that chattered would still pass. They now count every crossing of mid-supply by ``out``.
 Each ramp must hold exactly one edge and the wake-ups none after ``done``. Otherwise the residual
 is printed as 1000 mV and ``alarm_ok`` as 0, with a line in the log that names the ramp.
+
+Sweep points that calibrate one code high
+-----------------------------------------
+
+The injected-offset sweep at 3a0fa52 (extracted core, nominal draw) misses the residual limit at
+2 of its 42 points. With one step injected at fast_hot the calibration kept code 2, where 0.9 and
+1.1 steps kept code 1, and the band sat at 2.84 mV and 1.32 mV, a residual of 2.08 mV. At
+ss, 1.08 V, 95 C with half a step it kept code 2 between neighbours at codes 1 and 0, a residual
+of 2.42 mV. Both points put a trip point of the scan almost exactly on a code, where the decision
+has nearly no overdrive. The run at 963ca6e (schematic core, no step bias, the earlier clock
+gate) had no such point, but it stepped by tenths of another step, so it did not test the same
+offsets. The calibration's scan codes were not recorded, so the cause is not traced yet. The
+case of unequal scan lags above gives up to 0.8 code, less than these 1.4 steps. The misses are
+listed as pending.

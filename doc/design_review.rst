@@ -39,7 +39,8 @@ First review
      - Trim bench at every corner (``trim_range_plus``, ``trim_range_minus``, ``trim_step``) and
        the project rows ``step_min`` (at least 1.40 mV) and ``step_max`` (at most 2.0 mV) at
        every corner. ``make crossings`` runs the trim bench at six crossing corners (Crossing
-       corners record, @@XC).
+       corners record, 3a0fa52, extracted core, nominal draw): range 22.9 mV to 28.7 mV, steps
+       1.52 mV to 1.93 mV, every row met.
    * - 3
      - Rounding the mean of two integer codes resolves one step, not half, when the hysteresis is
        near an even number of steps. At fast_hot with a 2.3 mV step about 30% of draws missed
@@ -51,8 +52,10 @@ First review
      - Project rows ``hysteresis`` (trim bench, every corner, 0.8 to 1.2 steps) and
        ``hysteresis_mismatch`` (offset bench, 30 draws); rows ``residual_offset``. The recorded
        sweep of injected offset across two steps in tenths (Injected-offset sweep record,
-       963ca6e, schematic, nominal draw) gives at most 0.916 mV at fast_hot and 0.930 mV at
-       ss, 1.08 V, 95 C.
+       3a0fa52, extracted core, nominal draw) misses 1.5 mV at 2 of its 42 points, 2.08 mV at
+       fast_hot with one step injected and 2.42 mV at ss, 1.08 V, 95 C with half a step. Both
+       calibrated a code above both neighbours. The cause is not traced yet, and the misses are
+       listed as pending.
    * - 4
      - A trim switch in the drain dumps about 4 fC into a decision node when the 8-unit group
        turns on, an 80 mV kick that flips the latch early.
@@ -74,8 +77,8 @@ First review
        runs there.
      - minor
      - Size the step at ff and -40 C too.
-     - Crossing run at ff, -40 C, 1.32 V (``make crossings``, 963ca6e, schematic): range
-       22.2 mV and 22.4 mV, smallest step 1.476 mV, met.
+     - Crossing run at ff, -40 C, 1.32 V (``make crossings``, 3a0fa52, extracted core): range
+       25.0 mV and 25.3 mV, smallest step 1.66 mV, met.
    * - 7
      - The CI time could not be checked from the plan.
      - minor
@@ -179,7 +182,7 @@ were reviewed the same way, on the circuits and logic as built.
      - minor
      - The unit sources and keepers were shortened from 13 um to 12.5 um, 4% more current.
      - Trim bench run once at ff, -40 C, 1.08 V, and the crossing run at ff, -40 C, 1.32 V
-       (@@XF). Row ``step_min`` holds the floor at every corner.
+       (3a0fa52, extracted core, smallest step 1.66 mV). Row ``step_min`` holds the floor at every corner.
 
 Checked and found sound in this review: the one-sided band in the rounding (error at most half
 a step with a band of one step), the Schmitt thresholds on either side of mid-supply at ss and ff,

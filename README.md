@@ -140,12 +140,14 @@ failing item is on the pending list in `signoff/pending`.
 ```
 make demo    # the whole circuit at typical: one calibration and both decisions, with a PNG
 make test    # what CI runs: build, measurement tests, signoff run on each configuration
-make crossings   # trim and delay benches at the crossing corners, outside CI
+make crossings   # trim, delay and wake benches at the crossing corners, outside CI
 make sweep       # residual over injected offsets across two steps at fast_hot and ss 95 C, outside CI
 ```
 
-On two cores `make crossings` took 33 minutes (3,840 CPU s) and `make sweep` 40 minutes
-(4,000 CPU s) at 963ca6e. Each writes its table under doc/ and names the commit it ran on.
+With two simulations each, run side by side, `make crossings` took 50 minutes and `make sweep`
+59 minutes at 3a0fa52. Each writes its record under doc/ (Crossing corners, Injected-offset
+sweep) and names the commit it ran on. Every crossing row is met. The sweep misses the residual
+limit at 2 of its 42 points, which are listed in `signoff/pending`.
 
 `bash .ci/run` installs what it uses and runs `make test`.
 

@@ -8,8 +8,9 @@ unit, so the trip photocurrent is ``I_dac * (6 + k) / 6`` and does not follow th
 resistance. After each release of power-down the comparator trims its own offset with a two-way
 scan of a signed code, then decides without a clock.
 
-Every figure below names the run that made it. All of them come from the schematics, because the
-core is not drawn yet.
+Every figure below names the run that made it. The core is drawn, and every bench simulates its
+extracted netlist. The bias, DAC, sense filter, step bias and output stage are schematics with
+junction areas and estimated wire loads.
 
 Operating conditions
 --------------------
@@ -34,8 +35,9 @@ Performance
 -----------
 
 The figures are the worst over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
--40 C, wcs passives) and fast_hot (ff, 1.32 V, 95 C, bcs passives), from the sign-off run named
-in the README, on the schematics. Residual rows take three fixed mismatch draws at each corner.
+-40 C, wcs passives) and fast_hot (ff, 1.32 V, 95 C, bcs passives), from the CI run of 880aa98
+named in the README, with the extracted core. Residual rows take three fixed mismatch draws at
+each corner.
 
 .. list-table::
    :header-rows: 1
@@ -44,49 +46,52 @@ in the README, on the schematics. Residual rows take three fixed mismatch draws 
      - Specification
      - Worst
      - Where
-   * - Residual offset after trim, 20 mV/ms ramp
+   * - Residual offset after trim, 100 mV/ms ramp
      - at most 1.5 mV
-     - 0.82 mV
+     - 0.58 mV
      - fast_hot, draw 1
    * - Residual offset at typical (stretch)
      - at most 0.75 mV
-     - 0.65 mV
-     - typical, draw 2
+     - 0.37 mV
+     - typical, draw 3
    * - Residual with +8 mV and -8 mV injected
      - at most 1.5 mV
-     - 0.38 mV and 0.28 mV
+     - 0.51 mV and 0.27 mV
      - slow_cold
    * - Propagation delay, 10 mV overdrive, 20 fF
      - at most 300 ns
-     - 38.6 ns
-     - slow_cold
+     - 45.3 ns
+     - fast_hot
    * - Decision delay at one trim step of overdrive
      - at most 800 ns
-     - 75.8 ns
+     - 92.6 ns
      - fast_hot
-   * - Power-down release to done and a correct decision
+   * - Power-down release to done and a correct decision, longest search
      - at most 60 us
-     - 21.0 us
-     - every corner, nominal draw
+     - 34.0 us
+     - fast_hot, code 14
    * - Supply current, enabled, bias reference included
      - at most 60 uA
-     - 26.2 uA
+     - 29.6 uA
      - typical
    * - Analog power-down current
      - at most 200 nA
-     - 62.8 nA
+     - 64.4 nA
      - fast_hot
    * - Input offset before trim, sigma of 30 draws
      - reported
-     - 4.84 mV
+     - 3.88 mV
      - typical
    * - Hysteresis over 30 draws
      - 0.8 to 1.2 steps
-     - 0.96 to 1.09 steps
+     - 0.95 to 1.08 steps
+     - typical
+   * - Trip point drift of a code kept from the other end of the temperature range, 15 mV injected
+     - at most 1.5 mV
+     - 1.01 mV (nominal draw), 1.67 mV (worst of three draws, not met)
      - typical
 
-The wake-up time of the nominal draw is short because its offset is near zero. The longest
-calibration the logic can take is 48 cycles.
+The drift over mismatch draws misses its row in one of three draws and is on the pending list.
 
 Wake-up timing
 --------------
@@ -118,17 +123,32 @@ input when ``done`` is seen. The worst case is 48 cycles, 48 us at 1 MHz.
      - 2
      - the rounded mean is loaded and ``cal`` falls, then ``done`` rises and the clock stops
 
-A search near the end of the trim range takes one more cycle a code. With 19 mV injected between
-the tap and the inn device, the wake bench of 5b9062a (schematic, nominal draw) calibrated to
-code 13 in 32.0 us at slow_cold, code 12 in 31.0 us at typical and code 11 in 30.0 us at
-fast_hot, each with a correct decision at ``done``. That bench's clock gave its first edge just
-after the release of ``pd``. With the first edge one period later, as in the first cut, the same
-wake-up took 33.0 us at slow_cold, 32.0 us at typical and 31.0 us at fast_hot (98a7ac3).
+A search near the end of the trim range takes one more cycle a code. The wake bench has three
+wake-ups, the third with 19 mV injected between the tap and the inn device (CI run of 880aa98,
+extracted core, nominal draw). Each made a correct decision at ``done``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SEL 15 and SEL 0
+     - 19 mV injected
+   * - typical
+     - 21.0 us, code 1
+     - 32.0 us, code 12
+   * - slow_cold
+     - 21.0 us, code 1
+     - 31.0 us, code 11
+   * - fast_hot
+     - 22.0 us, code 2
+     - 34.0 us, code 14
 
 Trim range and step
 -------------------
 
-From the trim bench of the same run (SEL 0 and SEL 15, worst of the two, schematic).
+From the trim and drift benches of the same run (trim at SEL 0 and SEL 15, worst of the two;
+extracted core, nominal draw). The step ratio is the step at 95 C over the step at -40 C at the
+corner's process and supply.
 
 .. list-table::
    :header-rows: 1
@@ -139,29 +159,34 @@ From the trim bench of the same run (SEL 0 and SEL 15, worst of the two, schemat
      - Smallest step
      - Largest step
      - Hysteresis
+     - Step ratio
    * - typical
-     - 26.3 mV
-     - 26.5 mV
-     - 1.75 mV
-     - 1.78 mV
+     - 25.7 mV
+     - 25.8 mV
+     - 1.70 mV
+     - 1.74 mV
      - 1.02 steps
+     - 0.997
    * - slow_cold
-     - 22.6 mV
-     - 22.8 mV
-     - 1.50 mV
-     - 1.60 mV
-     - 1.12 steps
-   * - fast_hot
-     - 29.3 mV
-     - 29.6 mV
-     - 1.94 mV
-     - 2.01 mV
+     - 28.0 mV
+     - 28.2 mV
+     - 1.81 mV
+     - 1.98 mV
      - 1.02 steps
+     - 0.992
+   * - fast_hot
+     - 22.3 mV
+     - 22.5 mV
+     - 1.48 mV
+     - 1.53 mV
+     - 1.03 steps
+     - 1.003
 
-One run outside the sign-off corners, at ff, -40 C and 1.08 V, gave a smallest step of 1.45 mV
-and a range of 22.3 mV (trim bench, schematic, with ``signoff sim`` at that temperature and
-supply). The step grows with temperature, so a code kept from a cold calibration moves the trip
-point when the die warms, which is listed as pending.
+Over three mismatch draws at fast_hot the range is 20.9 mV to 21.4 mV at +15 and 21.3 mV to
+22.2 mV at -15 (range bench). The step follows the resistor corner, because the step bias
+references it to rppd and rhigh, so it is smallest at fast_hot (bcs) and largest at slow_cold
+(wcs). The crossing corners (Crossing corners record, 3a0fa52) give ranges of 22.9 mV to 28.7 mV
+and steps of 1.52 mV to 1.93 mV.
 
 Sense filter
 ------------
@@ -170,8 +195,7 @@ The sense filter is Rf (13 rppd segments, about 662 k at typical) and a 0.94 pF 
 node also carries the input switch and, through it, the gates of the pair and the trim and dump
 devices, so its time constant is longer than Rf Cf alone. The sense bench steps the photodiode
 current from 10 uA to 20 uA and reads the 63% time of the sense node, with the same filter
-unloaded beside it for comparison (schematic, ``signoff sim`` of the sense bench at each corner,
-commit 533fa74).
+unloaded beside it for comparison (CI run of 880aa98, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -180,25 +204,32 @@ commit 533fa74).
      - Loaded by the core
      - Filter alone
    * - typical
-     - 0.86 us
+     - 0.88 us
      - 0.70 us
    * - slow_cold
-     - 0.98 us
+     - 1.01 us
      - 0.83 us
    * - fast_hot
-     - 0.74 us
+     - 0.77 us
      - 0.58 us
 
 Area
 ----
 
-The area is given once the core is drawn. It is listed as pending.
+The drawn core is 210.4 um by 117.5 um, 24,724 um2 (signoff's lvs of the CI run of 880aa98).
+About half of that box is empty beside the column of rows. The bias, DAC, sense filter, step bias
+and output stage are not drawn yet, so the macro's area is not known and is listed as pending.
+
+.. image:: ft_core_layout.png
+
+The core's layout, drawn from the GDS by ``make layout-picture``.
 
 Plots
 -----
 
 .. image:: calibration.png
 
-The two wake-ups of the wake bench at typical (schematic): SEL 15 with the sense level below the
-threshold, then SEL 0 with it above. The trace is made by ``make demo``, which writes
-``build/demo/calibration.png``; the committed copy is that file.
+The three wake-ups of the wake bench at typical (extracted core, commit 880aa98): SEL 15 with the
+sense level below the threshold, SEL 0 with it above, and SEL 9 with 19 mV injected between the
+tap and the inn device, which calibrates to code 12. The trace is made by ``make demo``, which
+writes ``build/demo/calibration.png``, and the committed copy is that file.

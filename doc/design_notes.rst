@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each note is a design failure met while the first cut was built, with its cause and the fix.
-The last note records what the extracted core costs in speed and in run time. Figures are from
-the schematics at the corner named, except where a note names the extracted core.
+Each note is a design failure met while the macro was built, with its cause and the fix, or a
+record of what a change cost in speed or run time. Figures are from the schematics at the corner
+named, except where a note names the extracted core.
 
 Bias input cascode compliance
 -----------------------------
@@ -538,6 +538,11 @@ cycles (about 40% of its time points), so it misses the aim of half. Nearly ever
 a calibration lies within 2 ns of a clock edge. At two edges of the typical run there were about
 110 points each, at steps near 8 ps, with the solver settings above. Whether a looser charge
 tolerance or truncation-error factor would hold at slow_cold was not tried.
+
+The CI run of 880aa98 holds everything of this round: the faster decks, the step bias, the drift,
+range and sense benches, and the extracted core in every bench. Its ``signoff run`` of the main
+configuration took 885 s wall and 6,587 s of CPU on 8 cores, against 998 s to 1,292 s and about
+9,900 core-seconds for the first cut, and CI as a whole took 924 s.
 
 Extra clock edge at the release of pd
 -------------------------------------

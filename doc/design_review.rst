@@ -83,9 +83,9 @@ First review
      - The CI time could not be checked from the plan.
      - minor
      - A budget for each run.
-     - The wall time of ``signoff run`` is printed by ``make test`` and given with the results
-       table in the README (998 s on 8 cores in the CI run named there). A run on 2 cores is
-       not recorded yet.
+     - The wall and CPU time of ``signoff run`` are printed by ``make test`` and given with the
+       results table in the README (885 s wall and 6,587 s of CPU on 8 cores in the CI run of
+       880aa98). A run on 2 cores is not recorded yet.
 
 Second review
 -------------
@@ -117,7 +117,8 @@ Second review
        follow the overdrive. Under the review's law (0.7 us at one step, 1.1 us at 0.4 step) 62 of
        1023 cases end more than 0.71 code off, and they stay counted as a listed miss. The
        transistor comparator is faster, because its band is switched by its own output (at most
-       76 ns at one step and 315 ns at 0.03 step at every corner), and a law above that passes.
+       93 ns at one step and 340 ns at 0.03 step at every corner on the extracted core), and a
+       law above that passes.
      - Logic bench (``logic_bench`` and ``review_law_failures``); project row ``decision_step``;
        the delay bench prints ``delay_small_ns`` at 0.03 step; rows ``residual_offset``.
    * - 3

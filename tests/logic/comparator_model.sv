@@ -33,8 +33,8 @@ module comparator_model (
   // DELAY
   // A regenerative decision slows with the log of the overdrive. The review law takes
   // 0.7 us at one step, 0.92 us at 0.6 step and 1.1 us at 0.4 step. The transistor law lies
-  // above what the delay bench measured at every corner, the worst being fast_hot with 76 ns
-  // at one step and 315 ns at 0.03 step, and its slope is 1.5 times steeper. The overdrive is
+  // above what the delay bench measured at every corner on the extracted core, the worst being
+  // fast_hot with 93 ns at one step and 340 ns at 0.03 step, and its slope is steeper. The overdrive is
   // floored at 0.01 step.
   function automatic real decision_delay(input real overdrive);
     real limited;

@@ -26,42 +26,64 @@ co-simulated in ngspice through Verilator.
 
 ## Results
 
-The table is `build/signoff/fieldtrim/spec/table.md` from `bash .ci/run` in a fresh clone of
-commit d1d315b on 2026-12-25 (8 cores, `signoff run` 998 s, CI 1012 s). Its verdict was
-`SIGNOFF OPEN`: every transistor row is met, and the open rows (model, flow) are on the pending
-list. Every figure comes from the schematics, with junction areas and estimated wire loads,
-because the core is not drawn yet. The delay row asks for the extracted core and so is judged on
-the schematic until then. Stretch rows are printed and gate nothing.
+The tables are `build/signoff/fieldtrim/spec/table.md` and
+`build/signoff/fieldtrim_core/spec/table.md` from `bash .ci/run` in a fresh clone of commit
+880aa98 on 2026-12-25 (8 cores, CI 924 s; `signoff run` of the main configuration 885 s wall and
+6,587 s of CPU, of the core configuration 23 s). Both verdicts were `SIGNOFF OPEN`: every row
+that fails is on the pending list. The open rows are the model and the logic's flow, which are
+not built yet, the drift over three mismatch draws (1.67 mV against 1.5 mV), and the core
+configuration's delay row, which waits for a drawn output stage.
+
+Every bench simulates the extracted core (1,351 fF of wiring, 1,902 capacitors), with the bias,
+DAC, sense filter, step bias and output stage as schematics with junction areas and estimated
+wire loads. signoff marks a figure "on the schematic" while any block of its netlist is a
+schematic, so every status below says so, although the core in each run is the extracted one.
+Stretch rows are printed and gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Alarm decides both sides of the threshold after wake-up calibration, typical corner | at least 1 | 1 | pass | typical | 1 | 1 | met on the schematic |
 | Alarm decides both sides of the threshold after wake-up calibration | at least 1 | 1 | pass | typical | 1 | 1 | met on the schematic |
-| Residual input offset after trim, slow ramp, three mismatch draws | at most 1.5 | 0.81691 | mV | fast_hot sample 1 | 0.0045476 | 0.81691 | met on the schematic |
-| Residual input offset after trim at typical (stretch) | at most 0.75 | 0.64816 | mV | typical sample 2 | 0.41982 | 0.64816 | met on the schematic (stretch) |
-| Residual offset with +8 mV injected, corrected by calibration | at most 1.5 | 0.38388 | mV | slow_cold | 0.38388 | 0.38388 | met on the schematic |
-| Residual offset with -8 mV injected, corrected by calibration | at most 1.5 | 0.27587 | mV | slow_cold | 0.27587 | 0.27587 | met on the schematic |
-| Propagation delay, 10 mV overdrive step, 20 fF load, extracted core | at most 300 | 38.641 | ns | slow_cold | 36.982 | 38.641 | met on the schematic |
-| Power-down release to calibration done and a correct decision | at most 60 | 21.003 | us | slow_cold | 21.002 | 21.003 | met on the schematic |
-| Supply current enabled, photodiode current excluded | at most 60 | 26.221 | uA | typical | 26.221 | 26.221 | met on the schematic |
-| Analog power-down current | at most 200 | 62.827 | nA | fast_hot | 62.827 | 62.827 | met on the schematic |
-| Offset correction at code +15 | at least 20 | 22.567 | mV | slow_cold | 22.567 | 29.272 | met on the schematic |
-| Offset correction at code -15 | at least 20 | 22.781 | mV | slow_cold | 22.781 | 29.584 | met on the schematic |
+| Residual input offset after trim, slow ramp, three mismatch draws | at most 1.5 | 0.57712 | mV | fast_hot sample 1 | 0.011013 | 0.57712 | met on the schematic |
+| Residual input offset after trim at typical (stretch) | at most 0.75 | 0.37167 | mV | typical sample 3 | 0.064344 | 0.37167 | met on the schematic (stretch) |
+| Residual offset with +8 mV injected, corrected by calibration | at most 1.5 | 0.50601 | mV | slow_cold | 0.50601 | 0.50601 | met on the schematic |
+| Residual offset with -8 mV injected, corrected by calibration | at most 1.5 | 0.26503 | mV | slow_cold | 0.26503 | 0.26503 | met on the schematic |
+| Propagation delay, 10 mV overdrive step, 20 fF load, extracted core | at most 300 | 45.322 | ns | fast_hot | 43.419 | 45.322 | met on the schematic |
+| Power-down release to calibration done and a correct decision | at most 60 | 34.001 | us | fast_hot | 31.002 | 34.001 | met on the schematic |
+| Supply current enabled, photodiode current excluded | at most 60 | 29.57 | uA | typical | 29.57 | 29.57 | met on the schematic |
+| Analog power-down current | at most 200 | 64.385 | nA | fast_hot | 64.385 | 64.385 | met on the schematic |
+| Offset correction at code +15 | at least 20 | 22.302 | mV | fast_hot | 22.302 | 27.962 | met on the schematic |
+| Offset correction at code -15 | at least 20 | 22.517 | mV | fast_hot | 22.517 | 28.241 | met on the schematic |
 | Model trim code against the transistors, same corner and injected offset | at most 1 |  | codes |  |  |  | not measured |
 | Self-checking calibration logic bench around the comparator model | at most 0 | 0 | failures | typical | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | typical | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
-| Input offset before trim, sigma of thirty mismatch draws (reported only) | no limit | 4.8363 | mV | typical, sigma of 30 samples | 4.8363 | 4.8363 | measured on the schematic (stretch) |
-| Largest single-code trim step (reported only) | no limit | 1.7801 | mV | typical | 1.5967 | 2.0121 | measured on the schematic (stretch) |
+| Input offset before trim, sigma of thirty mismatch draws (reported only) | no limit | 3.8776 | mV | typical, sigma of 30 samples | 3.8776 | 3.8776 | measured on the schematic (stretch) |
+| Largest single-code trim step (reported only) | no limit | 1.7367 | mV | typical | 1.53 | 1.9777 | measured on the schematic (stretch) |
 | Leakage of the calibration logic from the fast Liberty (reported only) | no limit |  | nW |  |  |  | not measured (stretch) |
-| Hysteresis band in trim steps at code 0 | at least 0.8, at most 1.2 | 1.1162 | steps | slow_cold | 1.0181 | 1.1162 | met on the schematic |
-| Hysteresis band in trim steps at code 0 over mismatch draws | at least 0.8, at most 1.2 | 1.0858 | steps | typical sample 28 | 0.95891 | 1.0858 | met on the schematic |
+| Hysteresis band in trim steps at code 0 | at least 0.8, at most 1.2 | 1.0252 | steps | fast_hot | 1.0188 | 1.0252 | met on the schematic |
+| Hysteresis band in trim steps at code 0 over mismatch draws | at least 0.8, at most 1.2 | 1.0821 | steps | typical sample 24 | 0.94965 | 1.0821 | met on the schematic |
 | Output flips when the code steps across the 7 to 8 carry with the input inside the band | at most 0 | 0 | flips | typical | 0 | 0 | met on the schematic |
-| Decision delay at one trim step of overdrive, worst edge | at most 800 | 75.82 | ns | fast_hot | 68.841 | 75.82 | met on the schematic |
-| Smallest single-code trim step at -40 C | at least 1.4 | 1.4953 | mV | slow_cold | 1.4953 | 1.4953 | met on the schematic |
-| Largest single-code trim step at 95 C | at most 2.1 | 2.0121 | mV | fast_hot | 2.0121 | 2.0121 | met on the schematic |
+| Decision delay at one trim step of overdrive, worst edge | at most 800 | 92.566 | ns | fast_hot | 69.762 | 92.566 | met on the schematic |
+| Smallest single-code trim step | at least 1.4 | 1.4835 | mV | fast_hot | 1.4835 | 1.8074 | met on the schematic |
+| Largest single-code trim step | at most 2 | 1.9777 | mV | slow_cold | 1.53 | 1.9777 | met on the schematic |
+| Offset correction at code +15, three mismatch draws | at least 20 | 20.871 | mV | fast_hot sample 1 | 20.871 | 21.382 | met on the schematic |
+| Offset correction at code -15, three mismatch draws | at least 20 | 21.343 | mV | fast_hot sample 3 | 21.343 | 22.187 | met on the schematic |
+| Band centre at the far end of the temperature range of the code kept at the near end, 15 mV injected | at most 1.5 | 1.0098 | mV | typical | 0.37184 | 1.0098 | met on the schematic |
+| Band centre at the far end of the temperature range of the kept code, three mismatch draws | at most 1.5 | 1.6725 | mV | typical sample 2 | 0.64872 | 1.6725 | missed on the schematic |
+| Trim step at 95 C over trim step at -40 C, from codes +15 and -15 | at least 0.97, at most 1.03 | 0.99218 | ratio | slow_cold | 0.99218 | 1.0032 | met on the schematic |
+| 63% time of the sense filter loaded by the core's input (reported only) | no limit | 0.88451 | us | typical | 0.76693 | 1.0123 | measured on the schematic (stretch) |
+| 63% time of the same sense filter with nothing on its output (reported only) | no limit | 0.69531 | us | typical | 0.57943 | 0.82527 | measured on the schematic (stretch) |
+
+The drawn core alone (`signoff/fieldtrim_core.toml`): DRC and LVS pass, the layout fault is
+caught by LVS, and `ft_core.area_um2` is 24,724.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Decision delay of the drawn core into the output stage, 10 mV overdrive step, 20 fF load | at most 300 | 42.792 | ns | fast_hot | 40.801 | 42.792 | met on the schematic |
+| Hysteresis band of the drawn core between its two trip points (reported only) | no limit | 1.7884 | mV | typical | 1.5745 | 1.9901 | measured on the schematic (stretch) |
 
 ## Blocks
 

@@ -36,8 +36,9 @@ configuration's delay row, which waits for a drawn output stage.
 
 Every bench simulates the extracted core (1,351 fF of wiring, 1,902 capacitors), with the bias,
 DAC, sense filter, step bias and output stage as schematics with junction areas and estimated
-wire loads. signoff marks a figure "on the schematic" while any block of its netlist is a
-schematic, so every status below says so, although the core in each run is the extracted one.
+wire loads. signoff marks every figure below "on the schematic", because blocks of each netlist
+are schematics. The netlist of each run in that CI run holds the extracted ft_core, as its run
+folder shows (`cells.spice`).
 Stretch rows are printed and gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |

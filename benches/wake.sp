@@ -17,13 +17,14 @@ Xsel vddd 0 sel_ends_in sel_middle_in sel_middle_in sel_ends_in sel0 sel1 sel2 s
 
 * BIAS REFERENCE AND PHOTODIODE
 * The bias source is on only while pd is low. The photodiode sits midway between the first two
-* thresholds, and 25 mV below the third.
+* thresholds, and 9.5 mV below the third. There the 19 mV offset of the third wake-up would
+* put out high if the calibration did not cancel it, so a wrong trim fails the decision.
 Iref vddd ibias PWL(0 0 20u 0 20.1u 2u 95u 2u 95.1u 0 110u 0 110.1u 2u 185u 2u 185.1u 0
 + 200u 0 200.1u 2u)
 Rref vddd ibias 20meg
 * The reference source and its pin bring about 1 pF, which also keeps the ideal current source off a bare node.
 Cref ibias 0 1p
-Ipd 0 ipd 22.5u
+Ipd 0 ipd PWL(0 22.5u 186u 22.5u 187u 24.05u)
 Cpd ipd 0 2p
 Rpd_leak ipd 0 100meg
 

@@ -563,8 +563,8 @@ Longest wake-up
 
 The nominal draw calibrates to code +1 in about 21 us, so the wake row never saw a search near the end
 of the trim range. The wake bench now has a third wake-up at SEL 9 with 19 mV between the tap and
-the inn device, from a plain source as in the inject bench. The sense level is 25 mV below the
-threshold, so ``out`` must stay low from ``done`` on. The offset is fixed, because the trim step
+the inn device, from a plain source as in the inject bench. The sense level is 9.5 mV below the
+threshold, so ``out`` must stay low from ``done`` on (see the next note). The offset is fixed, because the trim step
 is meant to be nearly flat over temperature (1.45 mV to 2.0 mV at every corner), which puts the
 search at about code 10 to 13. Each wake-up prints its code.
 
@@ -646,3 +646,17 @@ gate) had no such point, but it stepped by tenths of another step, so it did not
 offsets. The calibration's scan codes were not recorded, so the cause is not traced yet. The
 case of unequal scan lags above gives up to 0.8 code, less than these 1.4 steps. The misses are
 listed as pending.
+
+Third wake-up that passed with a wrong trim
+-------------------------------------------
+
+The third wake-up of the wake bench first held the sense level 25 mV below the SEL 9 threshold.
+The 19 mV between the tap and the inn device only moves the trip point by 19 mV, so ``out``
+stayed low at ``done`` whether the calibration cancelled the offset or not, and that wake-up's
+decision could pass with a broken trim. The photodiode current now steps from 22.5 uA to
+24.05 uA while ``pd`` is high before that wake-up, which puts the sense level 9.5 mV below the
+threshold. An uncorrected offset would then leave 9.5 mV of overdrive the other way and put
+``out`` high. Rsense and the string share the rppd unit, so the 9.5 mV holds at every corner.
+The wake bench at the three corners (schematic blocks with the extracted core, after the change)
+gave the same codes and times as the CI run of 880aa98: codes 12, 11 and 14 and 32.0, 31.0 and
+34.0 us at typical, slow_cold and fast_hot, with ``out`` low at ``done`` and no edge after it.

@@ -6,38 +6,54 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
 from ftmeas import crossings_mismatch, records  # noqa: E402
 
+NOMINAL = {"range_plus_mismatch": 22.9, "range_minus_mismatch": 24.0, "step_min_mismatch": 1.52,
+           "step_max_mismatch": 1.66, "hysteresis_crossing_mismatch": 1.02}
 
-def entries(corner, plus, minus):
-    rows = [("range_plus_mismatch", f"{corner} sample {n}", value, "mV") for n, value in enumerate(plus, 1)]
-    rows += [("range_minus_mismatch", f"{corner} sample {n}", value, "mV") for n, value in enumerate(minus, 1)]
+
+def entries(corner, changes=None, drop=None):
+    rows = []
+    for sample in (1, 2, 3):
+        for row, value in NOMINAL.items():
+            value = (changes or {}).get((sample, row), value + 0.01 * sample)
+            if (sample, row) != drop:
+                rows.append((row, f"{corner} sample {sample}", value, "mV"))
     return rows
 
 
 def test_draws_known_answer():
-    found = crossings_mismatch.draws(entries("ff_cold", [22.9, 23.3, 23.9], [24.0, 25.4, 23.7]), "ff_cold")
-    assert found[2] == {"range_plus_mismatch": 23.3, "range_minus_mismatch": 25.4}
+    found = crossings_mismatch.draws(entries("ff_cold"), "ff_cold")
+    assert found[2]["range_plus_mismatch"] == pytest.approx(22.92)
+    assert found[3]["step_max_mismatch"] == pytest.approx(1.69)
 
 
-def test_worst_picks_smallest_in_either_order():
-    first = crossings_mismatch.draws(entries("ss_hot", [19.5, 23.0, 22.0], [21.0, 22.0, 24.0]), "ss_hot")
-    second = crossings_mismatch.draws(entries("ss_hot", [23.0, 22.0, 24.0], [21.0, 19.5, 22.0]), "ss_hot")
-    assert crossings_mismatch.worst(first) == (19.5, 1, "range_plus_mismatch")
-    assert crossings_mismatch.worst(second) == (19.5, 2, "range_minus_mismatch")
+def test_misses_in_either_order():
+    low_first = {(1, "range_plus_mismatch"): 19.5, (3, "step_max_mismatch"): 2.05}
+    low_last = {(3, "range_plus_mismatch"): 19.5, (1, "step_max_mismatch"): 2.05}
+    first = crossings_mismatch.misses(crossings_mismatch.draws(entries("ss_hot", low_first), "ss_hot"))
+    last = crossings_mismatch.misses(crossings_mismatch.draws(entries("ss_hot", low_last), "ss_hot"))
+    assert first == [(1, "range_plus_mismatch", 19.5), (3, "step_max_mismatch", 2.05)]
+    assert last == [(1, "step_max_mismatch", 2.05), (3, "range_plus_mismatch", 19.5)]
+
+
+def test_limits_sides():
+    inside = {(2, "step_min_mismatch"): 1.40, (2, "hysteresis_crossing_mismatch"): 1.2}
+    outside = {(2, "step_min_mismatch"): 1.39, (2, "hysteresis_crossing_mismatch"): 0.79}
+    assert crossings_mismatch.misses(crossings_mismatch.draws(entries("rc_wcs", inside), "rc_wcs")) == []
+    assert len(crossings_mismatch.misses(crossings_mismatch.draws(entries("rc_wcs", outside), "rc_wcs"))) == 2
 
 
 def test_missing_draw_fails():
-    rows = entries("rc_bcs", [22.0, 23.0, 24.0], [22.0, 23.0, 24.0])[:-1]
-    with pytest.raises(records.RecordError, match="sample 3 range_minus_mismatch"):
-        crossings_mismatch.draws(rows, "rc_bcs")
+    with pytest.raises(records.RecordError, match="sample 3 step_min_mismatch"):
+        crossings_mismatch.draws(entries("rc_bcs", drop=(3, "step_min_mismatch")), "rc_bcs")
 
 
 def test_figure_from_another_corner_fails():
     with pytest.raises(records.RecordError):
-        crossings_mismatch.draws(entries("ff_cold", [22.0, 23.0, 24.0], [22.0, 23.0, 24.0]), "ss_cold")
+        crossings_mismatch.draws(entries("ff_cold"), "ss_cold")
 
 
 def test_document_lists_a_miss():
-    found = {"ss_hot": crossings_mismatch.draws(entries("ss_hot", [19.5, 23.0, 22.0], [21.0, 22.0, 24.0]), "ss_hot")}
+    found = {"ss_hot": crossings_mismatch.draws(entries("ss_hot", {(1, "range_plus_mismatch"): 19.5}), "ss_hot")}
     text = crossings_mismatch.document(found, [], "abc")
-    assert "- ss_hot sample 1: 19.50 mV (range_plus_mismatch)" in text
-    assert "not met" in text
+    assert "- ss_hot sample 1: range_plus_mismatch 19.5" in text
+    assert "19.5 (not met)" in text

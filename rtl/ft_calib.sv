@@ -21,7 +21,7 @@ module ft_calib (
     FINISHED  = 3'd6
   } state_t;
 
-  localparam logic [3:0]        SETTLE_LAST = 4'd5;   // 6 cycles
+  localparam logic [3:0]        SETTLE_LAST = 4'd3;   // 4 cycles after the 2 of the reset synchroniser
   localparam logic [3:0]        DECIDE_LAST = 4'd2;   // 3 cycles
   localparam logic signed [5:0] SCAN_END    = 6'sd21;
   localparam logic [4:0]        BACK_STEPS  = 5'd16;
@@ -36,6 +36,9 @@ module ft_calib (
   logic               first_level; // synchronised cmp at the first decision
   logic               sync_meta;
   logic               sync_out;
+  logic               reset_meta;
+  logic               reset_n;     // pd released two clk edges late
+  logic               gated_clk;
 
   // DIRECTION
   logic signed [5:0] direction;
@@ -150,15 +153,37 @@ module ft_calib (
       code_next = clamp(7'(counter_next));
   end
 
-  // CLOCK GATE
-  // Every register holds once done is high. The gate is this enable rather than a latch,
-  // so synthesis and the flow see plain flops.
-  logic run;
-  assign run = ~done;
-
-  // REGISTERS
+  // RESET SYNCHRONISER
+  // pd asserts every flop at once and is released on clk, so recovery and removal are timed.
   always_ff @(posedge clk or posedge pd) begin
     if (pd) begin
+      reset_meta <= 1'b0;
+      reset_n    <= 1'b0;
+    end else begin
+      reset_meta <= 1'b1;
+      reset_n    <= reset_meta;
+    end
+  end
+
+  // CLOCK GATE
+  // The clock stops after done. The enable is latched while clk is low, as in the kit cell.
+  logic clock_enable;
+  assign clock_enable = ~done;
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 clock_gate (.CLK(clk), .GATE(clock_enable), .GCLK(gated_clk));
+`else
+  logic enable_latched;
+  always_latch begin
+    if (!clk)
+      enable_latched = clock_enable;
+  end
+  assign gated_clk = clk & enable_latched;
+`endif
+
+  // REGISTERS
+  always_ff @(posedge gated_clk or negedge reset_n) begin
+    if (!reset_n) begin
       sync_meta   <= 1'b0;
       sync_out    <= 1'b0;
       state       <= SETTLE;
@@ -173,7 +198,7 @@ module ft_calib (
       trim_n      <= '0;
       cal         <= 1'b1;
       done        <= 1'b0;
-    end else if (run) begin
+    end else begin
       sync_meta   <= cmp;
       sync_out    <= sync_meta;
       state       <= state_next;

@@ -39,6 +39,11 @@ module ft_calib_reset_tb;
     end
   endtask
 
+  // GATED CLOCK
+  integer gated_edges = 0;
+  always @(posedge dut.gated_clk)
+    gated_edges = gated_edges + 1;
+
   // SEQUENCE
   initial begin
     model.start(53, 10, 0, 1'b0, 1'b1);
@@ -56,6 +61,13 @@ module ft_calib_reset_tb;
 
     #60000 if (done !== 1'b1) begin
       $display("no done after the second release");
+      value_errors = value_errors + 1;
+    end
+
+    // The gated clock must stay low once done is high.
+    gated_edges = 0;
+    #10000 if (gated_edges != 0) begin
+      $display("%0d gated clock edges after done", gated_edges);
       value_errors = value_errors + 1;
     end
 

@@ -11,6 +11,7 @@ all: build
 include mk/setup.mk
 include mk/logic.mk
 include mk/records.mk
+include mk/flow.mk
 
 # BUILD
 build: setup cosim layout

@@ -660,3 +660,78 @@ threshold. An uncorrected offset would then leave 9.5 mV of overdrive the other 
 The wake bench at the three corners (schematic blocks with the extracted core, after the change)
 gave the same codes and times as the CI run of 880aa98: codes 12, 11 and 14 and 32.0, 31.0 and
 34.0 us at typical, slow_cold and fast_hot, with ``out`` low at ``done`` and no edge after it.
+
+Logic through the stock flow
+----------------------------
+
+The flow's design is ``ft_logic``, which is ``ft_calib`` with the drivers of ``cal``, ``calb``,
+``pd_bias``, ``pdb`` and the trim bits. Three changes to ``ft_calib`` came with it.
+
+- The clock of every flop but the reset synchroniser's now passes the kit's ``sg13g2_lgcp_1``
+  with ``done`` low as its enable. The earlier enable held the flops but left the clock tree and
+  every clock pin toggling at 1 MHz for as long as a system kept the clock running, and it cost a
+  hold multiplexer on every flop. The cell is on the platform's don't-use list, so it is
+  instantiated by name under ``SYNTHESIS``. Icarus and Verilator see a latch that is open while
+  ``clk`` is low and an AND gate, which is what the cell does. The reset test now also counts
+  gated clock edges after ``done`` and fails on any (it did fail with the enable tied high).
+- ``pd`` still resets every flop at once, but its release now passes a two-flop synchroniser on
+  ``clk``. A release that came close to a clock edge could otherwise let some flops leave reset
+  one cycle before others. With the synchroniser, recovery and removal are timed like any other
+  path (997.9 ns recovery slack at slow and 0.12 ns removal slack at fast).
+- The synchroniser takes two periods, so the settle count drops from six to four cycles. The
+  first decision then still comes six periods after the release. The logic bench gave the same
+  result as before the change (0 failures, 62 listed review-law misses with the same cases,
+  longest calibration 44 periods, 15 s), and a co-simulated calibration in ngspice through
+  Verilator with ``cmp`` held low gave ``cal`` low at 31.0 us and ``done`` at 32.0 us after the
+  release both before and after the change. The wake bench was not rerun.
+
+The loads in the SDC are the gate charge of the analog devices on each pin, swung from 0 V to
+1.2 V in a scratch ngspice run at typical with source and drain on their rail, plus routed wire at
+the platform's 0.173 fF/um. We assumed 200 um of wire into the core or the bias and 400 um for
+``pdb``, which reaches the bias, DAC, step bias and output stage.
+
+============  ==========================================  =========  =========  ==========
+Pin           Gates                                       Gate (fF)  Wire (fF)  Load (fF)
+============  ==========================================  =========  =========  ==========
+cal, calb     one 1u NMOS and one 1u PMOS switch each     2.65       34.6       38
+trim bits     two 0.15u bit-buffer gates each             0.46       34.6       36
+pd_bias       three power-down switches in ft_bias        1.92       34.6       37
+pdb           fifteen switches in four blocks             10.73      69.2       80
+============  ==========================================  =========  =========  ==========
+
+The output delay leaves 100 ns after the clock edge for the analog pins, because the comparator
+needs the rest of the period to decide at the first code past a trip point (at most 340 ns on
+the delay bench). ``cmp`` and ``pd`` are asynchronous. Each keeps a 10 ns bound into its
+synchroniser and has no hold check.
+
+With the default ABC script, synthesis built 492 cells, among them one sg13g2_buf_16 and six
+sg13g2_buf_8 on high-fanout state bits, and the routed logic leaked 246.1 nW from the fast
+Liberty. With ``ABC_AREA`` it has about 450 cells and 202.9 nW, with the slack still met.
+
+The first SDC had no input delay on ``cmp`` and ``pd``. OpenSTA then took them as unclocked, the
+10 ns bound did not reach the synchroniser's input, and ``check_setup`` listed it as an
+unconstrained endpoint. Both now have an input delay of 0 on ``clk``, and the bound and the hold
+false path sit on top of it. The report script fails on any warning of ``check_setup``.
+
+Two commands of OpenROAD 26Q2 did not serve the report script. ``report_worst_slack`` has no
+corner option, so the script takes ``sta::worst_slack_scene`` for each corner, and
+``sta::max_fanout_violation_count`` crashed OpenROAD (segmentation fault), so the electrical
+checks are read from ``report_check_types -violators`` instead. That report also lists a
+minimum-capacitance miss on each of the four ``clkload`` cells, which clock tree synthesis adds as
+dummy loads with open outputs. The script does not ask for the minimum checks, so these are not
+counted.
+
+Figures from ``signoff sim signoff/fieldtrim.toml flow`` at 885f1f3 (routed layout with OpenRCX
+parasitics, 100 s wall, 87.7 s user and 15.2 s system CPU on one core):
+
+=========  ================  ===============  ============
+Corner     Setup slack (ns)  Hold slack (ns)  Leakage (nW)
+=========  ================  ===============  ============
+slow       9.248             0.350            344.1
+fast       9.693             0.117            202.9
+=========  ================  ===============  ============
+
+Routing, antenna and electrical violations are 0. The worst setup slack is the 10 ns bound from
+``pd`` to ``pdb``. Clocked paths keep 98.2 ns to the output delay. The leakage row takes the fast
+Liberty, which is characterised at -40 C. No Liberty of the kit is characterised at the 95 C of
+the power-down row, and the slow one at 125 C gives 344.1 nW as an upper bound.

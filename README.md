@@ -98,7 +98,8 @@ caught by LVS, and `ft_core.area_um2` is 24,724.
 | ft_out | cascoded NMOS copies of the loads, PMOS folding mirror, two inverters, power-down clamp | vdda vss pdb da db out |
 | ft_chain | bias, DAC, step bias, core and output stage, `out` fed back to `dec` | vdda vss ibias pd pdb sel0..3 sense inn cal calb trim_p0..3 trim_n0..3 out tap |
 | fieldtrim_analog | the chain and the sense filter, `inn` joined to `tap` | vdda vss ipd ibias pd pdb sel0..3 cal calb trim_p0..3 trim_n0..3 out |
-| ft_calib | calibration state machine, 2-flop synchroniser, clock enable after `done` | clk pd cmp cal trim_p[3:0] trim_n[3:0] done code[4:0] |
+| ft_calib | calibration state machine, 2-flop synchronisers on `cmp` and on the release of `pd`, kit clock-gate cell that stops the clock after `done` | clk pd cmp cal trim_p[3:0] trim_n[3:0] done code[4:0] |
+| ft_logic | ft_calib with the drivers of the analog control pins, the design of the OpenROAD flow | clk pd cmp cal calb pd_bias pdb trim_p[3:0] trim_n[3:0] done code[4:0] |
 
 The hysteresis is made by one extra unit current of the trim array, placed beside the inn device
 and enabled while `out` is high. Its band is one trim step by construction, from the trip point
@@ -137,6 +138,50 @@ ties and the trim array has tie rails along its bands, so no N+ area is far from
 the drawn core with these rules on. signoff's drc does not run the antenna rules, and it runs the
 density rules only on cells marked for them, which the core is not.
 
+## Logic
+
+`ft_logic` is what goes through the kit's stock OpenROAD flow (ORFS in `$FLOW_HOME`, platform
+ihp-sg13g2). It holds `ft_calib` and the drivers of the analog pins: `cal` and `calb` to the input
+switch, the eight trim bits, and `pd_bias` and `pdb` from `pd`. The benches co-simulate `ft_calib`
+alone and drive the analog pins through kit buffers and inverters of their own.
+
+`ft_calib` resets every flop as soon as `pd` rises, and a two-flop synchroniser releases the
+reset on `clk`. The settle count is two cycles shorter than before, so the first decision still
+comes six periods after the release and the wake-up time does not change. After `done` the kit's
+clock-gate cell (`sg13g2_lgcp_1`) holds the clock of every flop except the synchroniser's. For
+simulation a latch and an AND gate stand in for the cell outside synthesis.
+
+`make flow` (or `flow/run.sh`) runs the flow into `build/flow` and then times the routed layout
+with OpenRCX parasitics at both Liberty corners in one OpenROAD session. The main settings are
+listed below.
+
+| Setting | Value |
+|---|---|
+| Clock | 1 MHz on `clk`, uncertainty 0.2 ns setup and 0.05 ns hold |
+| Derate | 5%, early 0.95 and late 1.05 |
+| Corners | slow (`sg13g2_stdcell_slow_1p08V_125C`) and fast (`sg13g2_stdcell_fast_1p32V_m40C`), from the PDK |
+| Analog outputs | valid 100 ns after the clock edge (output delay 900 ns), hold at 0 |
+| `pd` and `cmp` | 10 ns bound into the synchronisers and to `pd_bias` and `pdb`, no hold check |
+| Loads | 36 fF to 80 fF from the analog gates and an estimated wire; 20 fF on `done` and `code` |
+| Synthesis | Yosys with the slang frontend, area mapping (ABC_AREA) |
+| Clock tree | CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100, repair after the tree in POST_CTS_TCL, HOLD_SLACK_MARGIN 0.1 ns |
+| Routing | tracks on the cells' grid (0.48 um by 0.42 um on Metal1 to Metal5), layer adjustment 0.3 |
+| Fill | sg13g2_fill_1 and sg13g2_fill_2, no decap |
+
+The flow bench of `signoff/fieldtrim.toml` runs the same script once. At commit 885f1f3 it gave
+the figures below from the routed and extracted layout (`signoff sim signoff/fieldtrim.toml flow`,
+100 s wall, 103 s of CPU on one core).
+
+| Figure | slow | fast | Row |
+|---|---|---|---|
+| Worst setup slack (ns) | 9.248 | 9.693 | at least 0, met |
+| Worst hold slack (ns) | 0.350 | 0.117 | at least 0, met |
+| Routing, antenna and electrical violations | 0 | | at most 0, met |
+| Leakage (nW) | 344.1 | 202.9 | reported from the fast Liberty |
+
+The worst setup slack is the 10 ns bound on `pd`. The clocked paths have more than 98 ns. The
+design has 54 flip-flops and about 450 cells.
+
 ## Pins
 
 | Pin | Direction | Use |
@@ -144,8 +189,8 @@ density rules only on cells marked for them, which the core is not.
 | vdda, vddd, vss | supply | 1.08 V to 1.32 V |
 | ipd | in | photodiode current, 10 uA to 35 uA (sense level 100 mV to 350 mV) |
 | ibias | in | 2 uA bias reference, sunk by the macro |
-| pd | in | power-down, active high, also the logic's asynchronous reset |
-| clk | in | 1 MHz calibration clock, not needed once `done` is high |
+| pd | in | power-down, active high. It resets the logic at once, and its release reaches the logic two clock edges later |
+| clk | in | 1 MHz calibration clock, gated off inside the logic once `done` is high |
 | sel[3:0] | in | threshold tap, static |
 | out | out | high while the sensed level is above the threshold |
 | done | out | calibration finished, `out` valid |
@@ -180,6 +225,7 @@ limit at 2 of its 42 points, which are listed in `signoff/pending`.
 |---|---|
 | circuit/ | one SPICE subcircuit a block, the chain and the analog top |
 | rtl/ | calibration logic and its co-simulation wrapper |
+| flow/ | OpenROAD flow configuration, SDC and run script of the logic |
 | benches/ | ngspice testbenches, the figures of the sign-off rows |
 | python/ftmeas/ | measurement code used by the benches |
 | tests/ | measurement tests, logic bench, planted faults, cases |

@@ -669,15 +669,15 @@ The flow's design is ``ft_logic``, which is ``ft_calib`` with the drivers of ``c
 
 - The clock of every flop but the reset synchroniser's now passes the kit's ``sg13g2_lgcp_1``
   with ``done`` low as its enable. The earlier enable held the flops but left the clock tree and
-  every clock pin toggling at 1 MHz for as long as a system kept the clock running, and it cost a
-  hold multiplexer on every flop. The cell is on the platform's don't-use list, so it is
-  instantiated by name under ``SYNTHESIS``. Icarus and Verilator see a latch that is open while
-  ``clk`` is low and an AND gate, which is what the cell does. The reset test now also counts
+  every clock pin toggling at 1 MHz for as long as a system kept the clock running. The cell is
+  on the platform's don't-use list, so it is instantiated by name under ``SYNTHESIS``. Icarus
+  and Verilator see a latch that is open while ``clk`` is low and an AND gate, which is what the
+  cell does. The reset test now also counts
   gated clock edges after ``done`` and fails on any (it did fail with the enable tied high).
 - ``pd`` still resets every flop at once, but its release now passes a two-flop synchroniser on
   ``clk``. A release that came close to a clock edge could otherwise let some flops leave reset
   one cycle before others. With the synchroniser, recovery and removal are timed like any other
-  path (997.9 ns recovery slack at slow and 0.12 ns removal slack at fast).
+  path (997.2 ns recovery slack at slow and 0.14 ns removal slack at fast).
 - The synchroniser takes two periods, so the settle count drops from six to four cycles. The
   first decision then still comes six periods after the release. The logic bench gave the same
   result as before the change (0 failures, 62 listed review-law misses with the same cases,

@@ -147,7 +147,8 @@ alone and drive the analog pins through kit buffers and inverters of their own.
 
 `ft_calib` resets every flop as soon as `pd` rises, and a two-flop synchroniser releases the
 reset on `clk`. The settle count is two cycles shorter than before, so the first decision still
-comes six periods after the release and the wake-up time does not change. After `done` the kit's
+comes six periods after the release. A co-simulated calibration keeps its timing to the
+nanosecond, and the wake bench has not been rerun since. After `done` the kit's
 clock-gate cell (`sg13g2_lgcp_1`) holds the clock of every flop except the synchroniser's. For
 simulation a latch and an AND gate stand in for the cell outside synthesis.
 
@@ -162,7 +163,7 @@ listed below.
 | Corners | slow (`sg13g2_stdcell_slow_1p08V_125C`) and fast (`sg13g2_stdcell_fast_1p32V_m40C`), from the PDK |
 | Analog outputs | valid 100 ns after the clock edge (output delay 900 ns), hold at 0 |
 | `pd` and `cmp` | 10 ns bound into the synchronisers and to `pd_bias` and `pdb`, no hold check |
-| Loads | 36 fF to 80 fF from the analog gates and an estimated wire; 20 fF on `done` and `code` |
+| Loads | 36 fF to 80 fF from the analog gates and an estimated wire, 20 fF on `done` and `code` |
 | Synthesis | Yosys with the slang frontend, area mapping (ABC_AREA) |
 | Clock tree | CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100, repair after the tree in POST_CTS_TCL, HOLD_SLACK_MARGIN 0.1 ns |
 | Routing | tracks on the cells' grid (0.48 um by 0.42 um on Metal1 to Metal5), layer adjustment 0.3 |
@@ -170,7 +171,8 @@ listed below.
 
 The flow bench of `signoff/fieldtrim.toml` runs the same script once. At commit 885f1f3 it gave
 the figures below from the routed and extracted layout (`signoff sim signoff/fieldtrim.toml flow`,
-100 s wall, 103 s of CPU on one core).
+100 s wall, 103 s of CPU on one core). A second run at 846532d, with the same flow files, gave the
+same figures in 94 s wall and 98 s of CPU.
 
 | Figure | slow | fast | Row |
 |---|---|---|---|

@@ -681,7 +681,7 @@ The flow's design is ``ft_logic``, which is ``ft_calib`` with the drivers of ``c
 - The synchroniser takes two periods, so the settle count drops from six to four cycles. The
   first decision then still comes six periods after the release. The logic bench gave the same
   result as before the change (0 failures, 62 listed review-law misses with the same cases,
-  longest calibration 44 periods, 15 s), and a co-simulated calibration in ngspice through
+  longest calibration 44 periods, 25 s of CPU through ``signoff sim``), and a co-simulated calibration in ngspice through
   Verilator with ``cmp`` held low gave ``cal`` low at 31.0 us and ``done`` at 32.0 us after the
   release both before and after the change. The wake bench was not rerun.
 

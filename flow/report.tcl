@@ -1,4 +1,3 @@
-# Both corners are timed on the routed layout with the extracted parasitics and the flow's SDC.
 set results $::env(RESULTS_DIR)
 set library $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 set liberty {

@@ -1,4 +1,4 @@
-.PHONY: crossings sweep
+.PHONY: crossings sweep datasheet
 
 # RECORDS OUTSIDE CI
 # A smoke run takes CROSSINGS_ARGS="--corner ss_cold" or SWEEP_ARGS="--corner fast_hot --tenths 0,5" and
@@ -8,3 +8,12 @@ crossings: build
 
 sweep: build
 	PYTHONPATH=python $(PYTHON) -m ftmeas.sweep $(SWEEP_ARGS)
+
+# DATASHEET
+# Tables and trim plot from a finished signoff run. DATASHEET_COMMIT must name the commit
+# that the run was made on when DATASHEET_BUILD is another checkout's folder.
+DATASHEET_BUILD ?= build/signoff
+DATASHEET_COMMIT ?= $(shell git rev-parse --short=7 HEAD)
+
+datasheet: setup
+	PYTHONPATH=python $(PYTHON) -m ftmeas.datasheet $(DATASHEET_BUILD) --commit $(DATASHEET_COMMIT)

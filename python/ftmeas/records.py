@@ -89,7 +89,12 @@ def values(path):
         missing = {"row", "where", "value", "unit"} - set(reader.fieldnames or [])
         if missing:
             raise RecordError(f"{path}: no column {sorted(missing)}")
-        return [(entry["row"], entry["where"], number(entry["value"], path), entry["unit"]) for entry in reader]
+        found = []
+        for entry in reader:
+            if None in entry or None in entry.values():
+                raise RecordError(f"{path}: line {reader.line_num} has the wrong number of fields")
+            found.append((entry["row"], entry["where"], number(entry["value"], path), entry["unit"]))
+        return found
 
 
 def commit(root):

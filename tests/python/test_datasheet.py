@@ -104,8 +104,19 @@ def test_band_centres_known_answer(run):
 
 def test_conditions_from_the_configuration(run):
     _, rows, _ = generated(run)
-    assert rows["Process, supply, temperature, passives"][1:] == [
-        "tt, 1.2 V, 27 C", "ss, 1.08 V, -40 C, wcs passives", "ff, 1.32 V, 95 C, bcs passives"]
+    assert rows["Process"] == ["tt", "ss", "ff"]
+    assert rows["Supply"] == ["1.2 V", "1.08 V", "1.32 V"]
+    assert rows["Temperature"] == ["27 C", "-40 C", "95 C"]
+    assert rows["Resistors"] == ["typical", "wcs", "bcs"]
+
+
+def test_include_markers_split_the_tables(run):
+    text, _, _ = generated(run)
+    lines = text.splitlines()
+    wake, areas = lines.index(".. wake-up timing tables"), lines.index(".. area tables")
+    assert lines.index("   * - Residual offset after trim, 100 mV/ms ramp") < wake
+    assert wake < lines.index("   * - Longest release to ``done``") < areas
+    assert areas < lines.index("   * - ft_core")
 
 
 def test_area_rows(run):

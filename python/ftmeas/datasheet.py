@@ -299,8 +299,8 @@ def area_table(core, estimates, factor):
     for block, (_, _, total) in estimates.items():
         lines += [f"   * - {block}", f"     - {number_text(round(total, -2))}", "     - estimate"]
     total = core + sum(total for _, _, total in estimates.values())
-    lines += ["   * - Analog blocks in all", f"     - {number_text(round(total, -2))}",
-              f"     - drawn core and estimates, MOS placement factor {factor:.1f}"]
+    lines += ["   * - Sum of the analog blocks", f"     - {number_text(round(total, -2))}",
+              f"     - estimate, MOS placement factor {factor:.1f}"]
     return "\n".join(lines)
 
 

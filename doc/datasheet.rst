@@ -1,16 +1,70 @@
 Fieldtrim monitor comparator datasheet
 ======================================
 
-The macro is the monitor-photodiode power alarm of an optical-link transceiver on IHP SG13G2. The
-photodiode current develops the sense level across Rsense, which is filtered and compared with one
-of sixteen taps of a resistor-string threshold. Rsense and the string are made of the same rppd
-unit, so the trip photocurrent is ``I_dac * (6 + k) / 6`` and does not follow the sheet
-resistance. After each release of power-down the comparator trims its own offset with a two-way
-scan of a signed code, then decides without a clock.
+Description
+-----------
 
-Every figure below names the run that made it. The core is drawn, and every bench simulates its
-extracted netlist. The bias, DAC, sense filter, step bias and output stage are schematics with
-junction areas and estimated wire loads.
+The macro is the monitor-photodiode power alarm of an optical-link transceiver on IHP SG13G2. It
+compares the filtered photodiode level with one of sixteen thresholds and drives ``out`` high while
+the level is above the selected one. The comparator is clockless. On every release of power-down it
+trims its own input offset, and once the trim is loaded the clock can stop.
+
+The photodiode current develops the sense level across Rsense, and an rppd and cap_cmim low-pass
+filters it. The threshold is a tap of a 21-unit rppd string fed by a 10 uA cascode source. Rsense
+is six units of the same string, so the trip photocurrent is ``I_dac * (6 + k) / 6`` on tap k and
+does not follow the sheet resistance. The preamplifier is a PMOS pair with NMOS diode loads and
+cross-coupled loads at two thirds of the diodes, followed by a folding output stage and two
+inverters.
+
+The trim is a signed code from -15 to +15. Each code step steers one more unit current into the
+trim transistor beside one input device. The unit current is set by a replica of the pair, so the
+step follows the pair's 1/gm and stays nearly flat over temperature. One more unit, enabled while
+``out`` is high, gives a hysteresis of one step. During calibration the input switch disconnects the
+sense node and ties both inputs to the tap. The logic scans the code until the output flips, scans
+back until it flips again, and loads the rounded mean of the two codes.
+
+All devices are sg13_lv MOS, rppd and rhigh resistors and cap_cmim capacitors. The calibration
+logic is a SystemVerilog state machine on sg13g2_stdcell.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdda
+     - supply
+     - analog supply
+   * - vddd
+     - supply
+     - logic supply, at the same voltage as vdda
+   * - vss
+     - supply
+     - ground
+   * - ipd
+     - in
+     - photodiode current, sunk to vss through Rsense
+   * - ibias
+     - in
+     - bias reference current, sunk by the macro
+   * - pd
+     - in
+     - power-down, active high, also the asynchronous reset of the logic
+   * - clk
+     - in
+     - calibration clock, not needed once ``done`` is high
+   * - sel[3:0]
+     - in
+     - threshold tap, static while ``pd`` is low
+   * - out
+     - out
+     - high while the sensed level is above the threshold
+   * - done
+     - out
+     - calibration finished, ``out`` valid
 
 Operating conditions
 --------------------
@@ -25,88 +79,53 @@ Operating conditions
    * - Temperature
      - -40 C to 95 C
    * - Photodiode current
-     - 10 uA to 35 uA
+     - 10 uA to 35 uA (sense level 100 mV to 350 mV)
    * - Bias reference
      - 2 uA into ibias
    * - Calibration clock
      - 1 MHz
+   * - Load on ``out``
+     - 20 fF
 
-Performance
------------
+Electrical characteristics
+--------------------------
 
-The figures are the worst over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
--40 C, wcs passives) and fast_hot (ff, 1.32 V, 95 C, bcs passives), from the CI run of 880aa98
-named in the README, with the extracted core. Residual rows take three fixed mismatch draws at
-each corner.
+The tables below are generated from the sign-off run named in their first line. We give every figure
+at the three sign-off corners, and the limit column holds the specification's limits and the
+project's own rows. The residual, range and drift rows also run fixed-seed mismatch draws, and
+those cells give the worst draw.
 
-.. list-table::
-   :header-rows: 1
+.. include:: datasheet_tables.rst
+   :end-before: .. wake-up timing tables
 
-   * - Quantity
-     - Specification
-     - Worst
-     - Where
-   * - Residual offset after trim, 100 mV/ms ramp
-     - at most 1.5 mV
-     - 0.58 mV
-     - fast_hot, draw 1
-   * - Residual offset at typical (stretch)
-     - at most 0.75 mV
-     - 0.37 mV
-     - typical, draw 3
-   * - Residual with +8 mV and -8 mV injected
-     - at most 1.5 mV
-     - 0.51 mV and 0.27 mV
-     - slow_cold
-   * - Propagation delay, 10 mV overdrive, 20 fF
-     - at most 300 ns
-     - 45.3 ns
-     - fast_hot
-   * - Decision delay at one trim step of overdrive
-     - at most 800 ns
-     - 92.6 ns
-     - fast_hot
-   * - Power-down release to done and a correct decision, longest search
-     - at most 60 us
-     - 34.0 us
-     - fast_hot, code 14
-   * - Supply current, enabled, bias reference included
-     - at most 60 uA
-     - 29.6 uA
-     - typical
-   * - Analog power-down current
-     - at most 200 nA
-     - 64.4 nA
-     - fast_hot
-   * - Input offset before trim, sigma of 30 draws
-     - reported
-     - 3.88 mV
-     - typical
-   * - Hysteresis over 30 draws
-     - 0.8 to 1.2 steps
-     - 0.95 to 1.08 steps
-     - typical
-   * - Trip point drift of a code kept from the other end of the temperature range, 15 mV injected
-     - at most 1.5 mV
-     - 1.01 mV (nominal draw), 1.67 mV (worst of three draws, not met)
-     - typical
+The supply current includes the bias reference, which the benches draw from vddd, and excludes the
+photodiode current. The analog power-down current is the vdda current alone.
 
-The drift over mismatch draws misses its row in one of three draws and is on the pending list.
+These rows are open in that run:
 
-Wake-up timing
---------------
+- The band centre of a kept code across the temperature range misses its 1.5 mV limit in one of
+  the three mismatch draws at typical. The row is on the pending list.
+- The model's trim code against the transistors is not measured, because the comparator model is
+  not built yet.
+- The slack, violations and leakage of the routed calibration logic come from its OpenROAD flow,
+  which has not run yet. The leakage cells therefore read "not yet run".
 
-The calibration has a fixed settle and first-decision phase of 9 cycles, a scan out of up to 21
-cycles, a scan back of up to 16 cycles, and a finish of 2 cycles. ``done`` rises one full clock
-period after ``cal`` falls and the trim code is loaded, so ``out`` has settled on the reconnected
-input when ``done`` is seen. The worst case is 48 cycles, 48 us at 1 MHz.
+Outside sign-off, the Injected-offset sweep record (3a0fa52) misses the residual limit at 2 of its
+42 points, at fast_hot and at ss 95 C, where the calibration lands one code above both neighbours.
+Every row of the Crossing corners record (3a0fa52) is met.
+
+Calibration and timing
+----------------------
+
+The calibration runs on ``clk`` after ``pd`` falls. The search counter runs from -21 to +21 while
+the applied code is clamped to -15..+15, so the synchroniser lag is cancelled on both scans.
 
 .. list-table::
    :header-rows: 1
 
    * - Phase
      - Cycles
-     - What happens
+     - Action
    * - settle
      - 6
      - ``cal`` high, code 0, bias and tap settle
@@ -115,121 +134,92 @@ input when ``done`` is seen. The worst case is 48 cycles, 48 us at 1 MHz.
      - the synchronised output sets the scan direction
    * - scan out
      - up to 21
-     - the counter steps one code a cycle until the output differs
+     - one code a cycle until the output differs
    * - scan back
      - up to 16
-     - the counter steps back through zero until the output returns
-   * - finish
-     - 2
-     - the rounded mean is loaded and ``cal`` falls, then ``done`` rises and the clock stops
+     - one code a cycle back through zero until the output returns
+   * - load
+     - 1
+     - the rounded mean (half away from zero) is loaded and ``cal`` falls
+   * - release
+     - 1
+     - ``done`` rises one full period after the trim is applied
 
-A search near the end of the trim range takes one more cycle a code. The wake bench has three
-wake-ups, the third with 19 mV injected between the tap and the inn device (CI run of 880aa98,
-extracted core, nominal draw). Each made a correct decision at ``done``.
+The longest search takes 48 cycles, 48 us at 1 MHz. ``out`` has settled on the reconnected input
+when ``done`` rises, and the clock may stop from then on. A pulse on ``pd`` at any point resets the
+logic.
 
-.. list-table::
-   :header-rows: 1
+The wake bench releases power-down three times with the whole macro and the logic. The third
+wake-up has an offset injected between the tap and the inn device, which takes the search near the
+end of the trim range. Its sense level is 9.5 mV below the threshold, so a trim that does not cancel
+the offset leaves ``out`` high and fails the decision.
 
-   * - Corner
-     - SEL 15 and SEL 0
-     - 19 mV injected
-   * - typical
-     - 21.0 us, code 1
-     - 32.0 us, code 12
-   * - slow_cold
-     - 21.0 us, code 1
-     - 31.0 us, code 11
-   * - fast_hot
-     - 22.0 us, code 2
-     - 34.0 us, code 14
+.. include:: datasheet_tables.rst
+   :start-after: .. wake-up timing tables
+   :end-before: .. area tables
 
-Trim range and step
--------------------
+Residual distribution
+---------------------
 
-From the trim and drift benches of the same run (trim at SEL 0 and SEL 15, worst of the two;
-extracted core, nominal draw). The step ratio is the step at 95 C over the step at -40 C at the
-corner's process and supply.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Range at +15
-     - Range at -15
-     - Smallest step
-     - Largest step
-     - Hysteresis
-     - Step ratio
-   * - typical
-     - 25.7 mV
-     - 25.8 mV
-     - 1.70 mV
-     - 1.74 mV
-     - 1.02 steps
-     - 0.997
-   * - slow_cold
-     - 28.0 mV
-     - 28.2 mV
-     - 1.81 mV
-     - 1.98 mV
-     - 1.02 steps
-     - 0.992
-   * - fast_hot
-     - 22.3 mV
-     - 22.5 mV
-     - 1.48 mV
-     - 1.53 mV
-     - 1.03 steps
-     - 1.003
-
-Over three mismatch draws at fast_hot the range is 20.9 mV to 21.4 mV at +15 and 21.3 mV to
-22.2 mV at -15 (range bench). The step follows the resistor corner, because the step bias
-references it to rppd and rhigh, so it is smallest at fast_hot (bcs) and largest at slow_cold
-(wcs). The crossing corners (Crossing corners record, 3a0fa52) give ranges of 22.9 mV to 28.7 mV
-and steps of 1.52 mV to 1.93 mV.
-
-Sense filter
-------------
-
-The sense filter is Rf (13 rppd segments, about 662 k at typical) and a 0.94 pF cap_cmim. The
-node also carries the input switch and, through it, the gates of the pair and the trim and dump
-devices, so its time constant is longer than Rf Cf alone. The sense bench steps the photodiode
-current from 10 uA to 20 uA and reads the 63% time of the sense node, with the same filter
-unloaded beside it for comparison (CI run of 880aa98, extracted core).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Loaded by the core
-     - Filter alone
-   * - typical
-     - 0.88 us
-     - 0.70 us
-   * - slow_cold
-     - 1.01 us
-     - 0.83 us
-   * - fast_hot
-     - 0.77 us
-     - 0.58 us
+The residual offset over 2000 drawn offsets is not yet recorded. It will come from the comparator
+model in Verilog-A, fitted at each corner from block runs, through ``make montecarlo``, which writes
+the Monte Carlo record and its histogram. The comparator model and that target are not built yet.
+Until then the only residual figures are the transistor runs in the tables above, three
+fixed-seed mismatch draws at each corner.
 
 Area
 ----
 
-The drawn core is 210.4 um by 117.5 um, 24,724 um2 (signoff's lvs of the CI run of 880aa98).
-About half of that box is empty beside the column of rows. The bias, DAC, sense filter, step bias
-and output stage are not drawn yet, so the macro's area is not known and is listed as pending.
+.. include:: datasheet_tables.rst
+   :start-after: .. area tables
+
+Only the core is drawn. The area of every other block is an estimate and must not be read as a
+layout figure. We estimate it from the device sizes of each schematic:
+
+- Each device is taken at the outline of the kit's PCell for its size. The margins that a PCell
+  adds to the device body were read from PCells made in KLayout (``layout/outlines.py``).
+- The MOS outlines are multiplied by a placement factor, which is the drawn core's area over the
+  sum of its own MOS outlines.
+- rppd and rhigh outlines are multiplied by 1.5 and cap_cmim outlines by 1.2 for spacing and wiring.
+  These two allowances are assumed, because the drawn core holds no passive to calibrate them.
+
+The core's factor includes its tie rings, its wiring and the empty half of its box, so the estimate
+is likely high for a block of a few long devices, such as the two 90 um difference devices of
+ft_step. The sum leaves out the calibration logic, because its flow has not run, and the wiring
+between the blocks.
+
+Layout
+------
+
+The core is drawn by ``layout/ft_core.py``, which places the kit's PCells and draws the wiring of
+this one cell. The pair is a common-centroid quad with dummies. The 30 trim units and the
+hysteresis unit are interleaved p and n about the centre of their array, and the loads are
+interdigitated. NMOS rows sit in substrate-tie rings. signoff's DRC (the kit's deck with its
+latch-up and wide-metal rules) and LVS pass on the core, and every bench simulates its extracted
+netlist.
 
 .. image:: ft_core_layout.png
 
-The core's layout, drawn from the GDS by ``make layout-picture``.
+The drawn core, from the GDS of the layout script of commit a868f22, drawn by
+``make layout-picture``.
 
 Plots
 -----
 
 .. image:: calibration.png
 
-The three wake-ups of the wake bench at typical (extracted core, commit 880aa98): SEL 15 with the
-sense level below the threshold, SEL 0 with it above, and SEL 9 with 19 mV injected between the
-tap and the inn device, which calibrates to code 12. The trace is made by ``make demo``, which
-writes ``build/demo/calibration.png``, and the committed copy is that file.
+The three wake-ups of the wake bench at typical: SEL 15 with the sense level below the threshold,
+SEL 0 with it above, and SEL 9 with the injected offset, which calibrates to code +12. The picture
+is drawn by ``make demo`` from the wake bench at typical with the circuits, benches and layout of
+commit a868f22 (extracted core, the other blocks as schematics, nominal draw).
+
+.. image:: trim_transfer.png
+
+Band centre against trim code at SEL 0 and SEL 15 from the trim bench of the sign-off run named in
+the tables (extracted core and schematic blocks, nominal draw). The band centre is the mean of the
+rising and falling trip points of the sense level against the tap. The slope is the trim step,
+which is smallest at fast_hot because the step bias follows the passives corner. The plot is
+written by ``make datasheet``.
+
+The histogram of the residual over the model's 2000 drawn offsets will be added with the Monte Carlo
+record.

@@ -165,11 +165,14 @@ make demo    # the whole circuit at typical: one calibration and both decisions,
 make test    # what CI runs: build, measurement tests, signoff run on each configuration
 make crossings   # trim, delay and wake benches at the crossing corners, outside CI
 make sweep       # residual over injected offsets across two steps at fast_hot and ss 95 C, outside CI
+make datasheet   # datasheet tables and trim plot from build/signoff of a finished signoff run
 ```
 
 With two simulations each, run side by side, `make crossings` took 50 minutes and `make sweep`
 59 minutes at 3a0fa52. Each writes its record under doc/ (Crossing corners, Injected-offset
-sweep) and names the commit it ran on. Every crossing row is met. The sweep misses the residual
+sweep) and names the commit it ran on. `make datasheet` reads a finished run, so it simulates
+nothing. A run made elsewhere is named with `DATASHEET_BUILD=path/to/build/signoff
+DATASHEET_COMMIT=commit`. Every crossing row is met. The sweep misses the residual
 limit at 2 of its 42 points, which are listed in `signoff/pending`.
 
 `bash .ci/run` installs what it uses and runs `make test`.
@@ -185,5 +188,5 @@ limit at 2 of its 42 points, which are listed in `signoff/pending`.
 | tests/ | measurement tests, logic bench, planted faults, cases |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | crossings/ | configuration of the crossing corners and the sweep, which CI does not run |
-| layout/ | the core's layout script and the script that draws its picture |
+| layout/ | the core's layout script, the script that draws its picture, and one that prints PCell outlines for the area estimate |
 | doc/ | datasheet, design review, design notes, generated records of the crossings and the sweep |

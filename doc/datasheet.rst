@@ -92,8 +92,8 @@ Electrical characteristics
 
 The tables below are generated from the sign-off run named in their first line. We give every figure
 at the three sign-off corners, and the limit column holds the specification's limits and the
-project's own rows. The residual, range and drift rows also run fixed-seed mismatch draws, and
-those cells give the worst draw.
+project's own rows. Some rows also run fixed-seed mismatch draws, and their cells give the draw
+nearest the limit.
 
 .. include:: datasheet_tables.rst
    :end-before: .. wake-up timing tables
@@ -194,9 +194,9 @@ Layout
 The core is drawn by ``layout/ft_core.py``, which places the kit's PCells and draws the wiring of
 this one cell. The pair is a common-centroid quad with dummies. The 30 trim units and the
 hysteresis unit are interleaved p and n about the centre of their array, and the loads are
-interdigitated. NMOS rows sit in substrate-tie rings. signoff's DRC (the kit's deck with its
-latch-up and wide-metal rules) and LVS pass on the core, and every bench simulates its extracted
-netlist.
+interdigitated. NMOS rows sit in substrate-tie rings. In the sign-off run of a868f22, signoff's
+DRC (the kit's deck with its latch-up and wide-metal rules) passed on the core, LVS matched 237
+devices and 20 ports, and every bench simulated the extracted netlist.
 
 .. image:: ft_core_layout.png
 

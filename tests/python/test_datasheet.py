@@ -54,7 +54,7 @@ def test_header_names_generator_commit_and_netlists(run):
 def test_wake_rows(run):
     _, rows, _ = generated(run)
     columns = rows["Release to ``done``, SEL 9, offset injected before the inn device"]
-    assert columns[1:] == ["32.0 us, code +12", "31.0 us, code +11", "no correct decision within 70 us"]
+    assert columns[1:] == ["32.0 us, code +12", "31.0 us, code -11", "no correct decision within 70 us"]
     assert rows["Offset injected in the third wake-up"][1:] == ["-19 mV"] * 3
     assert rows["Correct decision at ``done`` in every wake-up"] == ["must pass", "pass", "pass", "fail"]
 

@@ -146,7 +146,18 @@ module ft_calib (
         state_next = FINISHED;
       end
 
-      default: ;
+      FINISHED: ;
+
+      // An upset into the unused state code restarts the calibration.
+      default: begin
+        state_next   = SETTLE;
+        timer_next   = '0;
+        steps_next   = '0;
+        counter_next = '0;
+        code_next    = '0;
+        cal_next     = 1'b1;
+        done_next    = 1'b0;
+      end
     endcase
 
     if (state_next == SCAN_OUT || state_next == SCAN_BACK)
@@ -166,9 +177,10 @@ module ft_calib (
   end
 
   // CLOCK GATE
-  // The clock stops after done. The enable is latched while clk is low, as in the kit cell.
+  // The clock stops after done and while the reset is held, so a clock that keeps running
+  // through power-down reaches no flop. The enable is latched while clk is low, as in the kit cell.
   logic clock_enable;
-  assign clock_enable = ~done;
+  assign clock_enable = reset_n & ~done;
 
 `ifdef SYNTHESIS
   sg13g2_lgcp_1 clock_gate (.CLK(clk), .GATE(clock_enable), .GCLK(gated_clk));

@@ -1,4 +1,4 @@
-// Reset test of the calibration logic: pd at time 0 and in the middle of a scan.
+// Reset test of the calibration logic: pd at time 0, in the middle of a scan and with the clock running, and an upset state.
 `timescale 1ns/1ps
 module ft_calib_reset_tb;
 
@@ -40,9 +40,30 @@ module ft_calib_reset_tb;
   endtask
 
   // GATED CLOCK
-  integer gated_edges = 0;
-  always @(posedge dut.gated_clk)
-    gated_edges = gated_edges + 1;
+  // No gated edge while pd is high or done is high, and no pulse shorter than 90% of a half period.
+  localparam realtime HALF_PERIOD = 500.0;
+  integer  gated_edges = 0;
+  realtime last_change = 0.0;
+  always @(posedge dut.gated_clk) begin
+    if (pd === 1'b1 || done === 1'b1) begin
+      gated_edges = gated_edges + 1;
+      $display("gated clock edge at %0t with pd %b and done %b", $realtime, pd, done);
+    end
+  end
+  always @(dut.gated_clk) begin
+    if ($realtime > 0.0 && $realtime - last_change < 0.9 * HALF_PERIOD) begin
+      value_errors = value_errors + 1;
+      $display("gated clock pulse of %0t ns ending at %0t", $realtime - last_change, $realtime);
+    end
+    last_change = $realtime;
+  end
+
+  task automatic expect_done(input string when);
+    if (done !== 1'b1 || cal !== 1'b0) begin
+      value_errors = value_errors + 1;
+      $display("no done %s", when);
+    end
+  endtask
 
   // SEQUENCE
   initial begin
@@ -58,22 +79,33 @@ module ft_calib_reset_tb;
     pd = 1'b1;
     #1 check_reset("mid-calibration");
     #299 pd = 1'b0;
+    #60000 expect_done("after the second release");
 
-    #60000 if (done !== 1'b1) begin
-      $display("no done after the second release");
-      value_errors = value_errors + 1;
-    end
+    // A power-down of five periods with the clock running.
+    pd = 1'b1;
+    #1 check_reset("long power-down");
+    #4999 pd = 1'b0;
+    #60000 expect_done("after the long power-down");
 
-    // The gated clock must stay low once done is high.
-    gated_edges = 0;
-    #10000 if (gated_edges != 0) begin
-      $display("%0d gated clock edges after done", gated_edges);
-      value_errors = value_errors + 1;
+    // An upset of the state register into the unused code while the scan runs.
+    pd = 1'b1;
+    #300 pd = 1'b0;
+    #12100 begin
+      if (cal !== 1'b1)
+        $display("scan not running at the upset");
+      force dut.state[0] = 1'b1;
+      force dut.state[1] = 1'b1;
+      force dut.state[2] = 1'b1;
     end
+    #1000 begin
+      release dut.state[0];
+      release dut.state[1];
+      release dut.state[2];
+    end
+    #60000 expect_done("after the upset");
 
     $display("reset_unknowns = %0d", unknowns);
-    if (value_errors != 0)
-      $fatal(1, "reset values wrong in %0d checks", value_errors);
+    $display("reset_errors = %0d", value_errors + gated_edges);
     $finish;
   end
 

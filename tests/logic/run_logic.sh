@@ -18,9 +18,10 @@ review=$(grep -E '^review_law_failures = [0-9]+$' "$out/logic_bench.out") || exi
 
 # RESET
 vvp -n "$out/ft_calib_reset_tb.vvp" > "$out/logic_reset.out" 2>&1 || exit 1
-grep -q FATAL "$out/logic_reset.out" && exit 1
 unknowns=$(grep -E '^reset_unknowns = [0-9]+$' "$out/logic_reset.out") || exit 1
+errors=$(grep -E '^reset_errors = [0-9]+$' "$out/logic_reset.out") || exit 1
 
 echo "$failures"
 echo "$review"
 echo "$unknowns"
+echo "$errors"

@@ -282,3 +282,62 @@ Nothing was simulated in that review. Findings 8 to 14 and the runs that now cov
        script draws to these rules by construction.
      - signoff's drc on the drawn core (``signoff/fieldtrim_core.toml``). The README says why
        the project has no rule script of its own.
+
+Review of the logic's reset and clock gate
+------------------------------------------
+
+The logic gained a reset synchroniser on the release of ``pd``, the kit's clock-gate cell after
+``done`` and the drivers of the analog pins, so it was reviewed again. The reviewer read the
+specification, the plan and the changed logic, constraints and flow scripts, and worked the cases
+in Icarus (a sweep of 784 ``pd`` pulses from 1 ns to 2.3 us landing in every state, and mutants of
+the clock gate). Nothing was simulated in ngspice or the flow. Findings 15 to 17 follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 15
+     - The clock-gate enable was ``~done``, and reset holds ``done`` low, so a clock that keeps
+       running through power-down reached every flop. All 2084 clock edges during ``pd`` passed
+       the gate, about 1.2 uW from the flops alone at typical, against 198 nW of logic leakage.
+       No bench saw it, because the bench clock stops during ``pd``.
+     - major
+     - The enable is ``reset_n & ~done``, so the gate stays closed while the reset is held.
+       This also blocks the clock edge at the release, so removal at the flops no longer races it.
+     - Reset test (row ``logic_reset_checks``) with a power-down of five periods while the clock
+       runs, counting every gated edge while ``pd`` or ``done`` is high. Planted fault
+       ``logic_gate_without_reset`` restores the old enable and must fail that row. The flow
+       bench times the new path into the gate's enable (rows ``flow_setup_slack`` and
+       ``flow_hold_slack``).
+   * - 16
+     - The reset test counted gated edges only from 60 us to 70 us after the second release,
+       while ``done`` rises near 42 us. A gate built from a flop clocked on the rising edge in
+       place of the latch gave one runt edge at 42.5 us and still passed.
+     - minor
+     - Count gated edges over the whole run and check the width of every gated-clock pulse
+       against 90% of a half period.
+     - Reset test (row ``logic_reset_checks``). The flop-gate mutant was run by hand on a copy
+       and counted 9 errors. It is not kept as a planted fault.
+   * - 17
+     - The unused state code locked the state machine. Forcing the state to 7 for 1 us in the
+       middle of a scan left ``cal`` high and ``done`` low 200 us later, with the sense node
+       disconnected until the next ``pd``. An upset, or a ``pd`` pulse shorter than the reset
+       pin's minimum width, can reach it.
+     - minor
+     - The unused code restarts the calibration from the settle state with code 0. The
+       datasheet gives a minimum ``pd`` pulse of 10 ns.
+     - Reset test (row ``logic_reset_checks``): the state is forced to 7 for 1 us during a scan,
+       and ``done`` with ``cal`` low must follow within 60 us.
+
+Checked and found sound by the same review: ``cal``, ``trim`` and ``done`` take their reset
+values within 0.01 ns of ``pd`` in every state, every restart ends at the same code within 25 us,
+and the first decision samples ``cmp`` 6.0 to 7.0 us after the release at every phase, as before
+the change. A release near a clock edge can only upset the synchroniser's first flop. The
+simulation model of the clock gate matches the kit cell's Liberty function and Verilog. Not judged
+by the review: the skew between the trim bits or between ``cal`` and ``calb`` as routed, and a
+gate-level simulation of the routed netlist, which has not been run.

@@ -321,7 +321,7 @@ the clock gate). Nothing was simulated in ngspice or the flow. Findings 15 to 17
      - minor
      - Count gated edges over the whole run and check the width of every gated-clock pulse
        against 90% of a half period.
-     - Reset test (row ``logic_reset_checks``). The flop-gate mutant was run by hand on a copy
+     - Reset test (row ``logic_reset_checks``). The flop-gate mutant was run once on a copy
        and counted 9 errors. It is not kept as a planted fault.
    * - 17
      - The unused state code locked the state machine. Forcing the state to 7 for 1 us in the

@@ -11,9 +11,10 @@ all: build
 include mk/setup.mk
 include mk/logic.mk
 include mk/records.mk
+include mk/model.mk
 
 # BUILD
-build: setup cosim layout
+build: setup cosim model layout
 
 layout:
 	klayout -b -r layout/ft_core.py

@@ -25,7 +25,8 @@ TRIP = re.compile(r"^trip code=(-?\d+) up=(\S+) down=(\S+)\s*$")
 DELAY = re.compile(r"^delay overdrive=(\S+) rise=(\S+) fall=(\S+)\s*$")
 UNSETTLED = re.compile(r"^delay overdrive=(\S+) unsettled\s*$")
 CALIBRATION = re.compile(r"^calibration wake=(\d+) offset=(\S+) done=(\S+) code=(\S+)\s*$")
-FAILURES = re.compile(r"timestep too small|simulation\(s\) aborted|^error", re.IGNORECASE)
+# A failed measure keeps its old value, so it voids the run like an error.
+FAILURES = re.compile(r"timestep too small|simulation\(s\) aborted|^error|failed!", re.IGNORECASE)
 
 
 class FitError(ValueError):
@@ -238,10 +239,14 @@ def run_ngspice(deck, folder):
     lines = result.stdout.splitlines()
     if result.returncode != 0:
         raise FitError(f"{deck.name}: ngspice exited with {result.returncode}")
+    check_log(deck.name, lines)
+    return lines
+
+
+def check_log(name, lines):
     bad = [line for line in lines if FAILURES.search(line.strip())]
     if bad:
-        raise FitError(f"{deck.name}: {bad[0].strip()}")
-    return lines
+        raise FitError(f"{name}: {bad[0].strip()}")
 
 
 def build_model(folder):

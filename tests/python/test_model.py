@@ -155,6 +155,21 @@ def test_code_error_with_no_common_offset_fails():
         model.code_error({8: -5}, {-8: 4})
 
 
+def test_failed_measure_voids_the_run():
+    with pytest.raises(model.FitError):
+        model.check_log("blocks.sp", ["trip code=0 up=1e-3 down=-1e-3",
+                                      " meas tran up find vd when v(out)=0.6 rise=1 failed!"])
+
+
+def test_solver_stop_voids_the_run():
+    with pytest.raises(model.FitError):
+        model.check_log("blocks.sp", ["doAnalyses: TRAN:  Timestep too small; trouble with node ibias"])
+
+
+def test_clean_log_passes():
+    model.check_log("blocks.sp", ["trip code=0 up=1e-3 down=-1e-3", "ngspice-45 done"])
+
+
 # VERILOG-A AGAINST ITS EQUATIONS
 def test_compiled_model_trips_where_the_equations_say(tmp_path):
     osdi = tmp_path / "ft_comparator.osdi"

@@ -86,6 +86,20 @@ def residuals(draws, codes, parameters):
     return np.array([draw + trim_shift(code, parameters) for draw, code in zip(draws, codes)])
 
 
+def ideal_codes(draws, parameters):
+    """Real-valued code that would cancel each draw, clamped to the array."""
+    ideal = [-draw / (parameters["step_p"] if draw < 0 else parameters["step_n"]) for draw in draws]
+    return np.clip(ideal, -model.FULL_CODE, model.FULL_CODE)
+
+
+def small_overdrive_delay(parameters, share=0.03):
+    """Model decision delay (s) at a share of its band beyond the trip point."""
+    gain = parameters["feedback"] / parameters["vlin"]
+    band = model.band_width(gain) * parameters["vlin"]
+    return parameters["tau"] * model.switching_time(gain, share * band / parameters["vlin"],
+                                                    points=2000001)
+
+
 def summary(values_mv):
     magnitude = np.abs(values_mv)
     return {
@@ -222,6 +236,8 @@ def write_record(path, picture, results, source, mean, sigma, count, seed, worke
         "     - 99.9% (mV)",
         f"     - Above {LIMIT_MV} mV",
         f"     - Above {STRETCH_MV} mV",
+        "     - Code from ideal",
+        "     - Delay at 0.03 band (ns)",
     ]
     for corner, result in results.items():
         stats = result["summary"]
@@ -236,8 +252,12 @@ def write_record(path, picture, results, source, mean, sigma, count, seed, worke
             f"     - {stats['p999']:.3f}",
             f"     - {stats['above_limit']}",
             f"     - {stats['above_stretch']}",
+            f"     - {result['off_ideal']:.2f}",
+            f"     - {result['delay_small_ns']:.0f}",
         ]
-    lines += ["", "Percentiles are of the magnitude of the residual.", ""]
+    lines += ["", "Percentiles are of the magnitude of the residual. The code from ideal is the largest",
+              "distance between the code the logic chose and the draw over the step, and the delay is",
+              "the fitted model's own decision delay with 0.03 of its band as overdrive.", ""]
     lines += [f".. image:: {picture.name}", "", "Failing draws", "-------------", ""]
     failing = [(corner, index, result) for corner, result in results.items()
                for index in np.flatnonzero(np.abs(result["residual_mv"]) > LIMIT_MV)]
@@ -298,8 +318,11 @@ def main(argv=None):
             parameters, job = jobs[(corner, first)]
             codes += job.result()
         residual_mv = 1e3 * residuals(draws, codes, parameters)
+        off_ideal = np.abs(np.array(codes) - ideal_codes(draws, parameters))
         results[corner] = {"parameters": parameters, "codes": codes, "draws_mv": draws_mv,
-                           "residual_mv": residual_mv, "summary": summary(residual_mv)}
+                           "residual_mv": residual_mv, "summary": summary(residual_mv),
+                           "off_ideal": float(off_ideal.max()),
+                           "delay_small_ns": 1e9 * small_overdrive_delay(parameters)}
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 

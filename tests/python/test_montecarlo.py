@@ -83,3 +83,7 @@ def test_unfinished_wake_up_fails(tmp_path):
     np.savetxt(table, [[0.0, 0.0] * 6, [montecarlo.READ, 0.0] * 6])
     with pytest.raises(montecarlo.RecordError):
         montecarlo.read_codes(table, 1, 1.2)
+
+
+def test_ideal_codes_use_the_array_of_their_sign():
+    assert montecarlo.ideal_codes([-4.0e-3, 5.0e-3, 40e-3], FIT) == pytest.approx([2.5, -2.5, -15])

@@ -262,8 +262,13 @@ Nothing was simulated in that review. Findings 8 to 14 and the runs that now cov
      - The model bench's only figure cannot move under a circuit slip, because the model is
        refitted from the same transistors.
      - minor
-     - The model bench will also print the fitted model's own figures, held by project rows.
-     - Not built yet. The model and its circuit fault are listed as pending.
+     - The model bench also prints what the fitted model predicts: the range at codes +15 and
+       -15, the step and the band in steps, held by the project rows ``model_range`` (at least
+       20 mV) and ``model_hysteresis`` (0.8 to 1.2 steps).
+     - Fault ``step_diode_five_units``, a unit diode of five sources in the step bias instead of
+       four. On a patched copy at fast_hot the fitted step fell from 1.489 mV to 1.191 mV and
+       ``model.range_mv`` from 22.34 mV to 17.86 mV, so ``model_range`` failed while
+       ``code_error`` stayed 0 (model bench, extracted core, design notes, Comparator model).
    * - 13
      - The wake row was measured on a part whose search is short. The nominal draw calibrates to
        code +1 in 21 us, and a part near the end of the trim range needs about 48 cycles.

@@ -165,6 +165,7 @@ make demo    # the whole circuit at typical: one calibration and both decisions,
 make test    # what CI runs: build, measurement tests, signoff run on each configuration
 make crossings   # trim, delay and wake benches at the crossing corners, outside CI
 make sweep       # residual over injected offsets across two steps at fast_hot and ss 95 C, outside CI
+make montecarlo  # 2000 drawn offsets through the fitted model and the logic at each corner, outside CI
 ```
 
 With two simulations each, run side by side, `make crossings` took 50 minutes and `make sweep`
@@ -180,6 +181,7 @@ limit at 2 of its 42 points, which are listed in `signoff/pending`.
 |---|---|
 | circuit/ | one SPICE subcircuit a block, the chain and the analog top |
 | rtl/ | calibration logic and its co-simulation wrapper |
+| model/ | Verilog-A comparator model, compiled by OpenVAF (`make model`) |
 | benches/ | ngspice testbenches, the figures of the sign-off rows |
 | python/ftmeas/ | measurement code used by the benches |
 | tests/ | measurement tests, logic bench, planted faults, cases |

@@ -215,9 +215,9 @@ def write_record(path, picture, results, source, mean, sigma, count, seed, worke
         "edit by hand.",
         "",
         f"We drew {count} offsets before trim from a normal distribution with the mean and sigma of",
-        f"{source} ({mean:.3f} mV and {sigma:.3f} mV, seed {seed}). The same draws ran at every corner",
-        "through the Verilog-A model with that corner's fit from the model bench and through the",
-        "co-simulated calibration logic, 100 wake-ups to an ngspice run. The model's own offset is",
+        f"{source}, {mean:.3f} mV and {sigma:.3f} mV (seed {seed}). The same draws ran at",
+        "every corner through the Verilog-A model with that corner's fit from the model bench and",
+        "through the co-simulated calibration logic, 100 wake-ups to an ngspice run. The model's own offset is",
         "set to zero and each draw is injected between the tap and the inn input. The residual of a",
         "draw is its band centre after trim from the fitted linear law at the code the logic chose",
         "(draw plus step_p times a positive code, or minus step_n times a negative one). These are",
@@ -329,8 +329,7 @@ def main(argv=None):
     # RECORD
     target = ROOT / "doc" if full else work
     record, picture = target / "montecarlo.rst", target / "montecarlo.png"
-    source = (f"the {len(measured)} draws of the offset bench at typical"
-              f" (signoff sim, {offsets_run.relative_to(ROOT) if offsets_run.is_relative_to(ROOT) else offsets_run})")
+    source = f"the {len(measured)} mismatch draws of the offset bench at typical"
     write_plot(picture, results)
     write_record(record, picture, results, source, mean, sigma, args.draws, args.seed, args.workers,
                  git_commit(), cpu)

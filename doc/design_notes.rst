@@ -660,3 +660,101 @@ threshold. An uncorrected offset would then leave 9.5 mV of overdrive the other 
 The wake bench at the three corners (schematic blocks with the extracted core, after the change)
 gave the same codes and times as the CI run of 880aa98: codes 12, 11 and 14 and 32.0, 31.0 and
 34.0 us at typical, slow_cold and fast_hot, with ``out`` low at ``done`` and no edge after it.
+
+Comparator model
+----------------
+
+The model bench fits the Verilog-A model (Comparator model document) at each corner from block
+runs of the chain on the SEL 8 tap, runs the calibration logic around the fitted model with
++8 mV and -8 mV between the tap and ``inn``, and runs one transistor calibration at one of those
+offsets. The figures below are from ``signoff sim`` of the model bench at commit 591de94,
+schematic blocks with the extracted core, one corner a core. CPU times are ngspice's own,
+summed over the three decks, as the bench prints them. The whole command took 214 s, 217 s and
+208 s of user and system time at typical, slow_cold and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Band at code 0 (mV)
+     - -2.949 to -1.207
+     - -2.755 to -0.805
+     - -3.153 to -1.623
+   * - ``step_p``, ``step_n`` (mV)
+     - 1.712, 1.724
+     - 1.917, 1.922
+     - 1.489, 1.504
+   * - Delay at 10 mV and one band (ns)
+     - 49.2, 84.7
+     - 51.7, 80.4
+     - 50.6, 100.9
+   * - Fitted ``vlin``, ``feedback`` (mV), ``tau`` (ns)
+     - 1.804, 3.479, 71.0
+     - 1.795, 3.616, 74.6
+     - 1.858, 3.390, 73.0
+   * - Model codes at +8 mV and -8 mV
+     - -3, 6
+     - -3, 5
+     - -4, 7
+   * - Transistor code
+     - -3 at +8 mV
+     - 5 at -8 mV
+     - -4 at +8 mV
+   * - ``code_error``
+     - 0
+     - 0
+     - 0
+   * - ``range_mv``, ``step_mv``, ``hysteresis_steps``
+     - 25.69, 1.712, 1.014
+     - 28.76, 1.917, 1.016
+     - 22.34, 1.489, 1.022
+   * - CPU s: block runs, model, transistor calibration
+     - 71.6, 7.7, 131.3
+     - 70.3, 7.0, 136.4
+     - 62.6, 8.6, 133.7
+
+Every corner is inside the budget of 5 core-minutes. The transistor calibration is the largest
+part, because it stops at 62 us with the clock running only until ``done``.
+
+Notes from the design of the bench and the model:
+
+* The first model calibration deck named a vector ``done`` in its control block, which then
+  shadowed ``v(done)``. The measure of ``done`` at the second wake-up failed and kept its old
+  value, so a wake-up that had not finished would still have read as finished. The vector is
+  renamed, and the bench now fails on any failed measure, solver stop or error line in a log.
+* A model with one state cannot match the transistors' delay at both small and large overdrive.
+  The loop gain is fitted to the ratio of the one-band delay to the 10 mV delay, which gives
+  ``g`` of 1.82 to 2.01. The model's delay then grows as the inverse square root of the
+  overdrive near a trip point, and with 0.03 of a band it takes 1.30 us to 1.52 us. The delay
+  bench measured 281.6 ns on the extracted core and 276.0 ns on its schematic at typical with
+  0.03 of a band (SEL 0). A decision that takes longer than a clock period adds a cycle of lag
+  to one scan only.
+* The kit drivers of the logic harness cost most of a model run. Two wake-ups with the model
+  took 7.5 s with the harness and 0.14 s with the logic's bridges driving the model directly.
+  The bench keeps the harness, so the model and the transistors see the same logic and pins,
+  and ``make montecarlo`` uses the bridges alone.
+
+The model fault (``step_diode_five_units``) was checked on a copy of commit 1787186 with the
+patch applied, by ``signoff sim`` of the model bench at fast_hot. The fitted step fell from
+1.489 mV to 1.191 mV and ``range_mv`` from 22.34 mV to 17.86 mV, under the 20 mV of the
+``model_range`` row, while ``code_error`` stayed 0 (codes -5 for the transistors and the model
+at +8 mV) and ``hysteresis_steps`` was 1.029 (205 s of CPU). The fault was not run through
+``signoff run --only faults``, and the other two corners were not run with the patch.
+
+Residual over drawn offsets
+---------------------------
+
+``make montecarlo`` drew 2000 offsets from the 30 draws of the offset bench at typical
+(``signoff sim --samples 30``, circuits of a868f22, schematic blocks with the extracted core:
+mean -1.265 mV, sigma 3.878 mV, band 0.950 to 1.082 steps; its CPU time was not recorded). It
+ran them through the model with each corner's fit above and the logic, with three runs at a time,
+in 51 s of wall time and 118 s of ngspice CPU. No draw is above 1.5 mV at any corner. The largest
+residuals are 0.951 mV, 1.060 mV and 0.852 mV at typical, slow_cold and fast_hot, a little more
+than half a step, because the chosen code lies up to 0.57 code from the ideal one. The extra
+0.07 code has not been traced; the slow decisions of the model near a trip point (see above)
+are one possible cause. At typical 248 of the 2000 draws are above the 0.75 mV of the stretch
+row, which is consistent with a uniform rounding error of half a 1.71 mV step. The record is the
+Residual offset over drawn offsets document.

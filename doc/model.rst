@@ -39,7 +39,10 @@ A trim bit counts as set through a smooth threshold at half the supply:
           + 1.0 * (1 + tanh((V(tp1, vss) - 0.5 * supply) / vbit))
           + 2.0 * (1 + tanh((V(tp2, vss) - 0.5 * supply) / vbit))
           + 4.0 * (1 + tanh((V(tp3, vss) - 0.5 * supply) / vbit))
-   code_n = (the same with tn0 to tn3)
+   code_n = 0.5 * (1 + tanh((V(tn0, vss) - 0.5 * supply) / vbit))
+          + 1.0 * (1 + tanh((V(tn1, vss) - 0.5 * supply) / vbit))
+          + 2.0 * (1 + tanh((V(tn2, vss) - 0.5 * supply) / vbit))
+          + 4.0 * (1 + tanh((V(tn3, vss) - 0.5 * supply) / vbit))
    centre = offset + step_p * code_p - step_n * code_n
 
 The internal node ``state`` is the preamplifier's differential output, normalised to plus or

@@ -741,8 +741,10 @@ The model fault (``step_diode_five_units``) was checked on a copy of commit 1787
 patch applied, by ``signoff sim`` of the model bench at fast_hot. The fitted step fell from
 1.489 mV to 1.191 mV and ``range_mv`` from 22.34 mV to 17.86 mV, under the 20 mV of the
 ``model_range`` row, while ``code_error`` stayed 0 (codes -5 for the transistors and the model
-at +8 mV) and ``hysteresis_steps`` was 1.029 (205 s of CPU). The fault was not run through
-``signoff run --only faults``, and the other two corners were not run with the patch.
+at +8 mV) and ``hysteresis_steps`` was 1.029 (205 s of CPU). The other two corners were not
+run with the patch. A ``signoff run --only faults`` was started and stopped after 37 minutes on
+two cores, while it was still running the clean rows of the inject, residual and wake benches,
+so signoff's own fault check has not judged this fault yet.
 
 Residual over drawn offsets
 ---------------------------

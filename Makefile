@@ -12,9 +12,10 @@ include mk/setup.mk
 include mk/logic.mk
 include mk/records.mk
 include mk/flow.mk
+include mk/model.mk
 
 # BUILD
-build: setup cosim layout
+build: setup cosim model layout
 
 layout:
 	klayout -b -r layout/ft_core.py

@@ -667,13 +667,23 @@ Logic through the stock flow
 The flow's design is ``ft_logic``, which is ``ft_calib`` with the drivers of ``cal``, ``calb``,
 ``pd_bias``, ``pdb`` and the trim bits. Three changes to ``ft_calib`` came with it.
 
-- The clock of every flop but the reset synchroniser's now passes the kit's ``sg13g2_lgcp_1``
-  with ``done`` low as its enable. The earlier enable held the flops but left the clock tree and
+- The clock of every flop but the reset synchroniser's now passes the kit's ``sg13g2_lgcp_1``,
+  enabled while the synchronised reset is released and ``done`` is low. The earlier enable held the flops but left the clock tree and
   every clock pin toggling at 1 MHz for as long as a system kept the clock running. The cell is
   on the platform's don't-use list, so it is instantiated by name under ``SYNTHESIS``. Icarus
   and Verilator see a latch that is open while ``clk`` is low and an AND gate, which is what the
-  cell does. The reset test now also counts
-  gated clock edges after ``done`` and fails on any (it did fail with the enable tied high).
+  cell does. The first version took ``done`` low alone as the enable, so a clock that keeps
+  running through power-down reached every flop while ``pd`` held them in reset (design review,
+  finding 15). The reset term closes the gate then. The reset test counts every gated edge while
+  ``pd`` or ``done`` is high and every gated pulse shorter than 90% of a half period, in a run
+  that includes five clock periods of power-down with the clock running. It counted 8 errors with
+  the old enable, 9 with a gate built from a rising-edge flop, and 0 with the fix.
+- The unused state code now restarts the calibration from the settle state with code 0. Before,
+  it held the state machine with ``cal`` high until the next ``pd`` (design review, finding 17).
+  The reset test forces that code for 1 us during a scan and needs ``done`` within 60 us. With the
+  fix, the logic bench gave 0 failures and the same 62 listed misses, the reset test 0 errors
+  (17.6 s of CPU for both in Icarus), and the flow 9.235 ns of setup slack and 0.094 ns of hold
+  slack with no violation (``signoff sim`` of the logic and flow benches at 2177e3a).
 - ``pd`` still resets every flop at once, but its release now passes a two-flop synchroniser on
   ``clk``. A release that came close to a clock edge could otherwise let some flops leave reset
   one cycle before others. With the synchroniser, recovery and removal are timed like any other

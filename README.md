@@ -147,10 +147,12 @@ alone and drive the analog pins through kit buffers and inverters of their own.
 
 `ft_calib` resets every flop as soon as `pd` rises, and a two-flop synchroniser releases the
 reset on `clk`. The settle count is two cycles shorter than before, so the first decision still
-comes six periods after the release. A co-simulated calibration keeps its timing to the
-nanosecond, and the wake bench has not been rerun since. After `done` the kit's
-clock-gate cell (`sg13g2_lgcp_1`) holds the clock of every flop except the synchroniser's. For
-simulation a latch and an AND gate stand in for the cell outside synthesis.
+comes six periods after the release. The kit's clock-gate cell (`sg13g2_lgcp_1`) holds the clock
+of every flop except the synchroniser's while the reset is held and after `done`, so a clock that
+keeps running through power-down or after the calibration reaches no flop. For simulation a latch
+and an AND gate stand in for the cell outside synthesis. An upset into the state machine's unused
+code restarts the calibration. The reset test in Icarus checks each of these, and a planted fault
+that drops the reset term from the gate's enable must fail it.
 
 `make flow` (or `flow/run.sh`) runs the flow into `build/flow` and then times the routed layout
 with OpenRCX parasitics at both Liberty corners in one OpenROAD session. The main settings are
@@ -184,6 +186,26 @@ same figures in 94 s wall and 98 s of CPU.
 The worst setup slack is the 10 ns bound on `pd`. The clocked paths have more than 98 ns. The
 design has 54 flip-flops and about 450 cells.
 
+## Model
+
+The comparator model `model/ft_comparator.va` is Verilog-A for OpenVAF. One continuous state
+holds the preamplifier's output: a tanh limit of the input less the band centre, a
+positive-feedback term that makes the hysteresis, and a first-order lag for the delay. The band
+centre follows a linear trim law with separate steps for the p and n arrays. Its equations and
+parameters are in the Comparator model document (`doc/model.rst`).
+
+The `model` bench fits the model at each corner from short transistor runs of the chain (band
+centres at codes 0, +15 and -15, and the delay at 10 mV and at one band of overdrive), runs the
+co-simulated `ft_calib` around the fitted model with +8 mV and -8 mV injected, and runs one
+transistor calibration at one of these offsets, +8 mV at typical and fast_hot and -8 mV at
+slow_cold. It prints `code_error`, and the fitted model's own range, step and hysteresis, which
+the project rows `model_range` and `model_hysteresis` hold, so that a circuit slip that moves
+the transistors and the fit together is still caught (planted fault `step_diode_five_units`).
+
+`make montecarlo` drives 2000 offsets, drawn from the offset bench's distribution at typical,
+through the fitted model and the logic at each corner, and writes the Residual offset over drawn
+offsets record (`doc/montecarlo.rst`, `doc/montecarlo.png`).
+
 ## Pins
 
 | Pin | Direction | Use |
@@ -200,7 +222,7 @@ design has 54 flip-flops and about 450 cells.
 ## Set-up
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off command), ngspice 45
-with the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys and KLayout. Every
+with the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys, KLayout, OpenVAF, and OpenROAD with the ORFS flow under `$FLOW_HOME`. Every
 make target that builds first runs `make setup`, which installs g++ and patch where they are
 missing and the Python packages of `requirements.txt` (pytest for the measurement code's tests,
 matplotlib and NumPy for the plots of `make demo` and `make sweep`). CI installs from the same

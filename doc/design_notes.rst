@@ -457,6 +457,24 @@ The step bias cannot bring this row under 1.5 mV. The offset drift is there with
 disconnected, and a larger step, which would keep the second draw in range, is held by the
 2.0 mV row at slow_cold. We did not trace the offset drift to a device.
 
+Attempt 3, not kept. The step was raised by 1%, as far as the 2.0 mV row at slow_cold allows
+(``dV`` resistor 96.6 um of rppd and 1.82 um of rhigh), on a copy of commit 068c2ae with the
+extracted core, three draws at typical with ``signoff sim`` (298 s of CPU for the three draws
+and the nominal run). The second draw's band with -15 mV injected at code +15 moved from
+-1.65 mV to -1.45 mV at -40 C, so the range now reaches. Its band with +15 mV injected now
+keeps code -2 at -40 C (0.89 mV) in place of code -3 (-0.94 mV), and code -2 moves to 2.08 mV at
+95 C, because the draw's own offset drifts 1.19 mV over the range. The row got worse: 1.32 mV,
+2.08 mV and 1.22 mV for the three draws, against 0.65 mV, 1.67 mV and 1.39 mV at commit 880aa98.
+The trim bench at slow_cold with the larger step stopped with "timestep too small" at ``ibias``
+(220 s), so the largest step there was not measured.
+
+Half a step of rounding (up to 0.85 mV at typical) and the second draw's own offset drift
+(1.19 mV) add to more than 1.5 mV whenever the kept code's band centre lies on the side toward
+which the draw drifts. A flat step cannot follow that drift, and the step cannot be larger
+because of the 2.0 mV row. The row needs a smaller offset drift of the pair itself, which means
+a larger input pair and a new drawing of the core. We keep the row unmet and listed with its best
+figure, 1.67 mV (CI run of 880aa98).
+
 Step bias mismatch
 ------------------
 

@@ -52,10 +52,12 @@ Pins
      - bias reference current, sunk by the macro
    * - pd
      - in
-     - power-down, active high, also the asynchronous reset of the logic
+     - power-down, active high, at least 10 ns. It resets the logic at once, and its release
+       reaches the logic two ``clk`` edges later
    * - clk
      - in
-     - calibration clock, not needed once ``done`` is high
+     - calibration clock, 1 MHz, gated off inside the logic during power-down and once ``done``
+       is high
    * - sel[3:0]
      - in
      - threshold tap, static while ``pd`` is low
@@ -126,9 +128,12 @@ the applied code is clamped to -15..+15, so the synchroniser lag is cancelled on
    * - Phase
      - Cycles
      - Action
+   * - reset release
+     - 2
+     - the synchroniser releases the logic's reset on ``clk``, ``cal`` high, code 0
    * - settle
-     - 6
-     - ``cal`` high, code 0, bias and tap settle
+     - 4
+     - bias and tap settle
    * - first decision
      - 3
      - the synchronised output sets the scan direction
@@ -146,8 +151,10 @@ the applied code is clamped to -15..+15, so the synchroniser lag is cancelled on
      - ``done`` rises one full period after the trim is applied
 
 The longest search takes 48 cycles, 48 us at 1 MHz. ``out`` has settled on the reconnected input
-when ``done`` rises, and the clock may stop from then on. A pulse on ``pd`` at any point resets the
-logic.
+when ``done`` rises. The logic then gates its own clock off with the kit's clock-gate cell, so
+``clk`` may keep running or stop. The gate is also closed while ``pd`` holds the reset. A pulse on
+``pd`` of at least 10 ns at any point resets the logic, and an upset into the state machine's
+unused code restarts the calibration.
 
 The wake bench releases power-down three times with the whole macro and the logic. The third
 wake-up has an offset injected between the tap and the inn device, which takes the search near the

@@ -165,7 +165,8 @@ module ft_calib (
   end
 
   // RESET SYNCHRONISER
-  // pd asserts every flop at once and is released on clk, so recovery and removal are timed.
+  // pd resets every flop at once. Its release reaches the clock gate through two flops on clk,
+  // so the gated clock starts two edges after the release and never races it at the flops.
   always_ff @(posedge clk or posedge pd) begin
     if (pd) begin
       reset_meta <= 1'b0;
@@ -194,8 +195,10 @@ module ft_calib (
 `endif
 
   // REGISTERS
-  always_ff @(posedge gated_clk or negedge reset_n) begin
-    if (!reset_n) begin
+  // The reset is pd itself rather than the synchronised reset_n, because a reset_n that starts
+  // low gives no edge at time zero and Verilator would then leave every flop unreset.
+  always_ff @(posedge gated_clk or posedge pd) begin
+    if (pd) begin
       sync_meta   <= 1'b0;
       sync_out    <= 1'b0;
       state       <= SETTLE;

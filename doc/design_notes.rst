@@ -702,10 +702,13 @@ The flow's design is ``ft_logic``, which is ``ft_calib`` with the drivers of ``c
   fix, the logic bench gave 0 failures and the same 62 listed misses, the reset test 0 errors
   (17.6 s of CPU for both in Icarus), and the flow 9.235 ns of setup slack and 0.094 ns of hold
   slack with no violation (``signoff sim`` of the logic and flow benches at 2177e3a).
-- ``pd`` still resets every flop at once, but its release now passes a two-flop synchroniser on
+- ``pd`` still resets every flop at once, and its release now passes a two-flop synchroniser on
   ``clk``. A release that came close to a clock edge could otherwise let some flops leave reset
-  one cycle before others. With the synchroniser, recovery and removal are timed like any other
-  path (997.2 ns recovery slack at slow and 0.14 ns removal slack at fast).
+  one cycle before others. The first version reset the flops from the synchronised ``reset_n``,
+  with recovery and removal timed like any other path (997.2 ns recovery slack at slow and
+  0.14 ns removal slack at fast). That version failed in the co-simulation, see below. The
+  flops are now reset by ``pd`` itself, and the synchronised release opens the clock gate
+  instead, so the first gated edge comes two clock edges after the release and cannot race it.
 - The synchroniser takes two periods, so the settle count drops from six to four cycles. The
   first decision then still comes six periods after the release. The logic bench gave the same
   result as before the change (0 failures, 62 listed review-law misses with the same cases,
@@ -864,3 +867,24 @@ than half a step, because the chosen code lies up to 0.57 code from the ideal on
 are one possible cause. At typical 248 of the 2000 draws are above the 0.75 mV of the stretch
 row, which is consistent with a uniform rounding error of half a 1.71 mV step. The record is the
 Residual offset over drawn offsets document.
+
+Unreset flops in the co-simulation
+----------------------------------
+
+With the flops reset from the synchronised ``reset_n`` (commit 2177e3a), the model bench at
+typical gave ``code_error`` 12. The transistor calibration with +8 mV injected ended at code -15
+where the model gave -3, and the wake bench's first wake-up ended at code -15 instead of +1 while
+its decision, with the sense level far below the threshold, still read right. Verilator starts
+every variable at zero. ``pd`` is high from time zero, so ``reset_n`` stays at zero and never
+falls, and a flop reset on the falling edge of ``reset_n`` saw no edge. Every flop kept its
+zero start, which holds ``cal`` low, so the first calibration ran with the sense node connected
+and scanned to the end of the range. Icarus starts at X, sees an edge from X to 0, and passed
+the logic bench and the reset test. The second and later wake-ups were right in both, because
+``reset_n`` then falls from one.
+
+A flop in silicon resets on the level, so the fault was the co-simulation's, but the fix is in
+the logic. The flops are reset by ``pd`` itself, whose first value reaches Verilator as a rising
+edge, and the synchronised release opens the clock gate. The clock still reaches the flops two
+edges after the release, so the calibration's timing is unchanged. The row that caught it was
+``model_agreement``. The residual and inject benches would have caught it too, since each
+calibrates once from time zero.

@@ -145,9 +145,10 @@ ihp-sg13g2). It holds `ft_calib` and the drivers of the analog pins: `cal` and `
 switch, the eight trim bits, and `pd_bias` and `pdb` from `pd`. The benches co-simulate `ft_calib`
 alone and drive the analog pins through kit buffers and inverters of their own.
 
-`ft_calib` resets every flop as soon as `pd` rises, and a two-flop synchroniser releases the
-reset on `clk`. The settle count is two cycles shorter than before, so the first decision still
-comes six periods after the release. The kit's clock-gate cell (`sg13g2_lgcp_1`) holds the clock
+`ft_calib` resets every flop as soon as `pd` rises. A two-flop synchroniser on `clk` takes the
+release, and only then opens the clock gate, so the first clock edge reaches the flops two edges
+after the release and never races it. The settle count is two cycles shorter than before, so the
+first decision still comes six periods after the release. The kit's clock-gate cell (`sg13g2_lgcp_1`) holds the clock
 of every flop except the synchroniser's while the reset is held and after `done`, so a clock that
 keeps running through power-down or after the calibration reaches no flop. For simulation a latch
 and an AND gate stand in for the cell outside synthesis. An upset into the state machine's unused

@@ -888,3 +888,24 @@ edge, and the synchronised release opens the clock gate. The clock still reaches
 edges after the release, so the calibration's timing is unchanged. The row that caught it was
 ``model_agreement``. The residual and inject benches would have caught it too, since each
 calibrates once from time zero.
+
+Mismatch at the crossing corners
+--------------------------------
+
+``make crossings-mismatch`` ran the range and trim benches with three fixed-seed draws at each of
+the six crossing corners (commit 3d1c891 for the range bench alone and 91db8a5 for both, the
+extracted core with the other blocks as schematics, two simulations at a time, about 96 minutes
+of wall time for the second run). Its record is the Trim range, step and hysteresis with mismatch
+at the crossing corners document.
+
+- Every draw keeps at least 21.2 mV of range each way, the least with res and cap at bcs.
+- The hysteresis stays within 1.01 to 1.06 steps.
+- Six step figures miss the limits of the sign-off's step rows. The smallest step falls to
+  1.36 mV at ff, 1.32 V, -40 C and to 1.29 mV to 1.37 mV with the passives at bcs, and the
+  largest reaches 2.14 mV and 2.08 mV with the passives at wcs. The step follows the resistor
+  corner, and each draw adds its carry errors on top. A 2.14 mV step gives up to 1.07 mV of
+  rounding, so the residual row would still hold, but the plan's step window does not.
+- The three draws at ss, 1.08 V, -40 C stopped with "timestep too small" at ``ibias`` (the
+  solver stop of the note Convergence at the bias reference node) and gave no step figure.
+
+We list these misses and did not change the circuit for them.

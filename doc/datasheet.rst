@@ -218,7 +218,7 @@ Plots
 The three wake-ups of the wake bench at typical: SEL 15 with the sense level below the threshold,
 SEL 0 with it above, and SEL 9 with the injected offset, which calibrates to code +12. The picture
 is drawn by ``make demo`` from the wake bench at typical with the circuits, benches and layout of
-commit a868f22 (extracted core, the other blocks as schematics, nominal draw).
+commit 070922f (extracted core, the other blocks as schematics, nominal draw).
 
 .. image:: trim_transfer.png
 

@@ -168,11 +168,46 @@ the offset leaves ``out`` high and fails the decision.
 Residual distribution
 ---------------------
 
-The residual offset over 2000 drawn offsets is not yet recorded. It will come from the comparator
-model in Verilog-A, fitted at each corner from block runs, through ``make montecarlo``, which writes
-the Monte Carlo record and its histogram. The comparator model and that target are not built yet.
-Until then the only residual figures are the transistor runs in the tables above, three
-fixed-seed mismatch draws at each corner.
+The residual distribution comes from the comparator model, not from transistors. ``make
+montecarlo`` drew 2000 offsets from the offset bench's 30 draws at typical (mean -1.265 mV, sigma
+3.878 mV) and ran each through the Verilog-A model, fitted by the model bench at that corner, and
+the co-simulated calibration logic (Residual offset over drawn offsets record, commit a1fabdd).
+The residual is the model's band centre after trim at the code that the logic chose.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest (mV)
+     - Median (mV)
+     - 99% (mV)
+     - Above 1.5 mV
+     - Above 0.75 mV
+   * - typical
+     - 0.951
+     - 0.421
+     - 0.934
+     - 0
+     - 248
+   * - slow_cold
+     - 1.060
+     - 0.477
+     - 1.047
+     - 0
+     - 413
+   * - fast_hot
+     - 0.852
+     - 0.379
+     - 0.838
+     - 0
+     - 153
+
+No draw exceeds 1.5 mV at any corner. The chosen code lies up to 0.57 code from the ideal one, a
+little more than the half code of rounding. We have not traced why. One candidate is the model's
+delay at 0.03 of its band, 1.3 us to 1.5 us against about 0.3 us on the transistors, which can
+let the logic read a decision one cycle late near a trip point.
+
+.. image:: montecarlo.png
 
 Area
 ----
@@ -227,6 +262,3 @@ the tables (extracted core and schematic blocks, nominal draw). The band centre 
 rising and falling trip points of the sense level against the tap. The slope is the trim step,
 which is smallest at fast_hot because the step bias follows the passives corner. The plot is
 written by ``make datasheet``.
-
-The histogram of the residual over the model's 2000 drawn offsets will be added with the Monte Carlo
-record.

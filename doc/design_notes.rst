@@ -893,7 +893,7 @@ Mismatch at the crossing corners
 --------------------------------
 
 ``make crossings-mismatch`` ran the range and trim benches with three fixed-seed draws at each of
-the six crossing corners (commit 3d1c891 for the range bench alone and 91db8a5 for both, the
+the six crossing corners (commit 3d1c891 for the range bench alone and 428a74b for both, the
 extracted core with the other blocks as schematics, two simulations at a time, about 96 minutes
 of wall time for the second run). Its record is the Trim range, step and hysteresis with mismatch
 at the crossing corners document.

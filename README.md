@@ -234,6 +234,7 @@ failing item is on the pending list in `signoff/pending`.
 make demo    # the whole circuit at typical: one calibration and both decisions, with a PNG
 make test    # what CI runs: build, measurement tests, signoff run on each configuration
 make crossings   # trim, delay and wake benches at the crossing corners, outside CI
+make crossings-mismatch  # range and trim benches with three draws at the crossing corners, outside CI
 make sweep       # residual over injected offsets across two steps at fast_hot and ss 95 C, outside CI
 make datasheet   # datasheet tables and trim plot from build/signoff of a finished signoff run
 make montecarlo  # 2000 drawn offsets through the fitted model and the logic at each corner, outside CI
@@ -245,6 +246,12 @@ sweep) and names the commit it ran on. `make datasheet` reads a finished run, so
 nothing. A run made elsewhere is named with `DATASHEET_BUILD=path/to/build/signoff
 DATASHEET_COMMIT=commit`. Every crossing row is met. The sweep misses the residual
 limit at 2 of its 42 points, which are listed in `signoff/pending`.
+`make crossings-mismatch` took about 96 minutes with two simulations at 428a74b. Its record (Trim
+range, step and hysteresis with mismatch at the crossing corners) keeps 21.2 mV of range or more
+in every draw, but 6 of its 45 step figures miss the step rows' limits and the three draws at
+ss, 1.08 V, -40 C stopped in the solver, which the pending list also holds. `make montecarlo`
+took 10.4 minutes on four workers at a1fabdd, of which the model bench's three fits and the
+offset bench's 30 draws are most, and no draw of its 2000 misses 1.5 mV at any corner.
 
 `bash .ci/run` installs what it uses and runs `make test`.
 
@@ -262,4 +269,4 @@ limit at 2 of its 42 points, which are listed in `signoff/pending`.
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | crossings/ | configuration of the crossing corners and the sweep, which CI does not run |
 | layout/ | the core's layout script, the script that draws its picture, and one that prints PCell outlines for the area estimate |
-| doc/ | datasheet, design review, design notes, generated records of the crossings and the sweep |
+| doc/ | datasheet, model, design review, design notes, generated records of the crossings, the sweep and the 2000 model draws |

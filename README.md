@@ -250,8 +250,9 @@ limit at 2 of its 42 points, which are listed in `signoff/pending`.
 range, step and hysteresis with mismatch at the crossing corners) keeps 21.2 mV of range or more
 in every draw, but 6 of its 45 step figures miss the step rows' limits and the three draws at
 ss, 1.08 V, -40 C stopped in the solver, which the pending list also holds. `make montecarlo`
-took 10.4 minutes on four workers at a1fabdd, of which the model bench's three fits and the
-offset bench's 30 draws are most, and no draw of its 2000 misses 1.5 mV at any corner.
+took 10.4 minutes on four workers at a1fabdd, most of it the model bench's three fits, with the
+offset bench's 30 draws kept from a run of the same circuits earlier that day (about 10 minutes
+more). No draw of its 2000 misses 1.5 mV at any corner.
 
 `bash .ci/run` installs what it uses and runs `make test`.
 

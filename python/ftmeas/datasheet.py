@@ -159,7 +159,8 @@ def number_text(value):
         return f"{value:,.0f}"
     if value == int(value) and abs(value) < 100:
         return f"{value:.0f}"
-    return f"{value:#.3g}"
+    # Three significant figures, trailing zeros kept, and no bare point after a whole number.
+    return f"{value:#.3g}".rstrip(".")
 
 
 def quantity(value, unit, text=number_text):
@@ -331,7 +332,8 @@ def document(build, commit, config=CONFIG, circuits=ROOT / "circuit"):
         "Do not edit by hand.",
         "",
         f"Every figure below is a transistor simulation of that run, with {source}, "
-        "and the nominal mismatch draw unless the cell names its draws. "
+        "and the nominal mismatch draw unless the cell names its draws, except the logic's leakage, "
+        "which the flow bench of the same run reads from the fast Liberty of the routed logic. "
         f"A row that the run holds at other corners only reads \"{NOT_HERE}\" here, "
         f"and a row with no figure in the run reads \"{ABSENT}\".",
         "",

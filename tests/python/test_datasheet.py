@@ -259,3 +259,10 @@ def test_area_core_with_passives_fails():
     texts["ft_core"] += "XRa a b vss rppd w=1u l=10u b=0\n"
     with pytest.raises(area.AreaError, match="passives"):
         area.estimate(texts, 23.664)
+
+
+def test_number_text_whole_and_fractional():
+    assert datasheet.number_text(192.2) == "192"
+    assert datasheet.number_text(1.5) == "1.50"
+    assert datasheet.number_text(0.0938) == "0.0938"
+    assert datasheet.number_text(24724) == "24,724"

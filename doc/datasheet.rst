@@ -103,18 +103,24 @@ nearest the limit.
 The supply current includes the bias reference, which the benches draw from vddd, and excludes the
 photodiode current. The analog power-down current is the vdda current alone.
 
-These rows are open in that run:
+One row is open in that run. The band centre of a kept code across the temperature range misses
+its 1.5 mV limit in one of the three mismatch draws at typical (1.67 mV), because that draw's own
+offset drifts about 1.2 mV over the range. The row is on the pending list.
 
-- The band centre of a kept code across the temperature range misses its 1.5 mV limit in one of
-  the three mismatch draws at typical. The row is on the pending list.
-- The model's trim code against the transistors is not measured, because the comparator model is
-  not built yet.
-- The slack, violations and leakage of the routed calibration logic come from its OpenROAD flow,
-  which has not run yet. The leakage cells therefore read "not yet run".
+The same run holds the comparator model to the transistors. The model bench fits the Verilog-A
+model at each corner and calibrates it with +8 mV and -8 mV injected, and its code equals the
+transistor calibration's at every corner (``code_error`` 0, model). The fitted model's range is
+25.7 mV, 28.8 mV and 22.3 mV at typical, slow_cold and fast_hot, and its hysteresis 1.01 to 1.02
+steps. The routed calibration logic has 8.16 ns of setup slack and 0.12 ns of hold slack over the
+slow and fast Liberty corners with a 5% derate, and no routing or antenna violation (flow bench
+of the same run).
 
 Outside sign-off, the Injected-offset sweep record (3a0fa52) misses the residual limit at 2 of its
 42 points, at fast_hot and at ss 95 C, where the calibration lands one code above both neighbours.
-Every row of the Crossing corners record (3a0fa52) is met.
+Every row of the Crossing corners record (3a0fa52) is met. The record of the trim range, step and
+hysteresis with mismatch at the crossing corners (428a74b) keeps at least 21.2 mV of range in
+every draw, but 6 of its 45 step figures fall outside 1.40 mV to 2.0 mV, at ff -40 C and with
+the passives at their extremes, and its three draws at ss, 1.08 V, -40 C stopped in the solver.
 
 Calibration and timing
 ----------------------
@@ -236,7 +242,7 @@ Layout
 The core is drawn by ``layout/ft_core.py``, which places the kit's PCells and draws the wiring of
 this one cell. The pair is a common-centroid quad with dummies. The 30 trim units and the
 hysteresis unit are interleaved p and n about the centre of their array, and the loads are
-interdigitated. NMOS rows sit in substrate-tie rings. In the sign-off run of a868f22, signoff's
+interdigitated. NMOS rows sit in substrate-tie rings. In the sign-off run of 688f573, signoff's
 DRC (the kit's deck with its latch-up and wide-metal rules) passed on the core, LVS matched 237
 devices and 20 ports, and every bench simulated the extracted netlist.
 

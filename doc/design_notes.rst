@@ -909,3 +909,13 @@ at the crossing corners document.
   solver stop of the note Convergence at the bias reference node) and gave no step figure.
 
 We list these misses and did not change the circuit for them.
+
+CI time with the model and the flow
+-----------------------------------
+
+The CI run of commit 688f573 holds the model bench at three corners, the flow bench, and four
+planted faults, one of which reruns the model bench at every corner. CI took 1,494 s on 8 cores,
+against 924 s for the CI run of 880aa98. Its ``signoff run`` of the main configuration took
+1,446 s wall and 8,715 s of CPU (6,587 s before), of which the spec group took 1,048 s wall and
+the faults 398 s. The model bench's own log gives about 210 s of ngspice CPU a corner, 140 s of
+it the transistor calibration.

@@ -257,7 +257,10 @@ Nothing was simulated in that review. Findings 8 to 14 and the runs that now cov
      - ``make test`` prints the wall and CPU time of each ``signoff run``, and CI prints its own
        wall time. The CPU time of each changed bench at typical before and after is in the design
        notes (Bench run time): residual 930 s to 295 s, inject 556 s to 201 s, wake 425 s to
-       251 s with a third, long wake-up added.
+       251 s with a third, long wake-up added. With the model bench (one transistor calibration a
+       corner, about 210 s of CPU a corner), the flow bench (about 100 s) and the model's planted
+       fault, CI of commit 688f573 took 1,494 s on 8 cores, and its ``signoff run`` of the main
+       configuration 1,446 s wall and 8,715 s of CPU.
    * - 12
      - The model bench's only figure cannot move under a circuit slip, because the model is
        refitted from the same transistors.

@@ -28,17 +28,18 @@ co-simulated in ngspice through Verilator.
 
 The tables are `build/signoff/fieldtrim/spec/table.md` and
 `build/signoff/fieldtrim_core/spec/table.md` from `bash .ci/run` in a fresh clone of commit
-880aa98 on 2026-12-25 (8 cores, CI 924 s; `signoff run` of the main configuration 885 s wall and
-6,587 s of CPU, of the core configuration 23 s). Both verdicts were `SIGNOFF OPEN`: every row
-that fails is on the pending list. The open rows are the model and the logic's flow, which are
-not built yet, the drift over three mismatch draws (1.67 mV against 1.5 mV), and the core
-configuration's delay row, which waits for a drawn output stage.
+688f573 on 2026-12-25 (8 cores, CI 1,494 s; `signoff run` of the main configuration 1,446 s wall
+and 8,715 s of CPU, of the core configuration 27 s). Both verdicts were `SIGNOFF OPEN`: every row
+that fails is on the pending list. The open rows are the drift over three mismatch draws
+(1.67 mV against 1.5 mV) and the core configuration's delay row, which waits for a drawn output
+stage. The four planted faults of the main configuration were each caught by their rows.
 
 Every bench simulates the extracted core (1,351 fF of wiring, 1,902 capacitors), with the bias,
 DAC, sense filter, step bias and output stage as schematics with junction areas and estimated
 wire loads. signoff marks every figure below "on the schematic", because blocks of each netlist
 are schematics. The netlist of each run in that CI run holds the extracted ft_core, as its run
-folder shows (`cells.spice`).
+folder shows (`cells.spice`). The model rows are figures of the Verilog-A model fitted in the
+same run, and the logic rows come from Icarus and from the routed logic ("configured").
 Stretch rows are printed and gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -55,15 +56,15 @@ Stretch rows are printed and gate nothing.
 | Analog power-down current | at most 200 | 64.385 | nA | fast_hot | 64.385 | 64.385 | met on the schematic |
 | Offset correction at code +15 | at least 20 | 22.302 | mV | fast_hot | 22.302 | 27.962 | met on the schematic |
 | Offset correction at code -15 | at least 20 | 22.517 | mV | fast_hot | 22.517 | 28.241 | met on the schematic |
-| Model trim code against the transistors, same corner and injected offset | at most 1 |  | codes |  |  |  | not measured |
+| Model trim code against the transistors, same corner and injected offset | at most 1 | 0 | codes | typical | 0 | 0 | met on the schematic |
 | Self-checking calibration logic bench around the comparator model | at most 0 | 0 | failures | typical | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | typical | 0 | 0 | met |
-| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
+| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 8.1554 | ns | typical | 8.1554 | 8.1554 | met |
+| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.1185 | ns | typical | 0.1185 | 0.1185 | met |
+| Routing and antenna violations of the routed logic | at most 0 | 0 | violations | typical | 0 | 0 | met |
 | Input offset before trim, sigma of thirty mismatch draws (reported only) | no limit | 3.8776 | mV | typical, sigma of 30 samples | 3.8776 | 3.8776 | measured on the schematic (stretch) |
 | Largest single-code trim step (reported only) | no limit | 1.7367 | mV | typical | 1.53 | 1.9777 | measured on the schematic (stretch) |
-| Leakage of the calibration logic from the fast Liberty (reported only) | no limit |  | nW |  |  |  | not measured (stretch) |
+| Leakage of the calibration logic from the fast Liberty (reported only) | no limit | 192.2 | nW | typical | 192.2 | 192.2 | measured (stretch) |
 | Hysteresis band in trim steps at code 0 | at least 0.8, at most 1.2 | 1.0252 | steps | fast_hot | 1.0188 | 1.0252 | met on the schematic |
 | Hysteresis band in trim steps at code 0 over mismatch draws | at least 0.8, at most 1.2 | 1.0821 | steps | typical sample 24 | 0.94965 | 1.0821 | met on the schematic |
 | Output flips when the code steps across the 7 to 8 carry with the input inside the band | at most 0 | 0 | flips | typical | 0 | 0 | met on the schematic |
@@ -75,8 +76,11 @@ Stretch rows are printed and gate nothing.
 | Band centre at the far end of the temperature range of the code kept at the near end, 15 mV injected | at most 1.5 | 1.0098 | mV | typical | 0.37184 | 1.0098 | met on the schematic |
 | Band centre at the far end of the temperature range of the kept code, three mismatch draws | at most 1.5 | 1.6725 | mV | typical sample 2 | 0.64872 | 1.6725 | missed on the schematic |
 | Trim step at 95 C over trim step at -40 C, from codes +15 and -15 | at least 0.97, at most 1.03 | 0.99218 | ratio | slow_cold | 0.99218 | 1.0032 | met on the schematic |
+| Trim range of the fitted model, the smaller of codes +15 and -15 | at least 20 | 22.34 | mV | fast_hot | 22.34 | 28.759 | met on the schematic |
+| Hysteresis band of the fitted model in trim steps | at least 0.8, at most 1.2 | 1.0218 | steps | fast_hot | 1.0137 | 1.0218 | met on the schematic |
 | 63% time of the sense filter loaded by the core's input (reported only) | no limit | 0.88451 | us | typical | 0.76693 | 1.0123 | measured on the schematic (stretch) |
 | 63% time of the same sense filter with nothing on its output (reported only) | no limit | 0.69531 | us | typical | 0.57943 | 0.82527 | measured on the schematic (stretch) |
+| Wrong values after reset, gated clock edges while pd or done is high, short gated clock pulses, and no done after an upset state | at most 0 | 0 | errors | typical | 0 | 0 | met |
 
 The drawn core alone (`signoff/fieldtrim_core.toml`): DRC and LVS pass, the layout fault is
 caught by LVS, and `ft_core.area_um2` is 24,724.
@@ -172,20 +176,20 @@ listed below.
 | Routing | tracks on the cells' grid (0.48 um by 0.42 um on Metal1 to Metal5), layer adjustment 0.3 |
 | Fill | sg13g2_fill_1 and sg13g2_fill_2, no decap |
 
-The flow bench of `signoff/fieldtrim.toml` runs the same script once. At commit 885f1f3 it gave
-the figures below from the routed and extracted layout (`signoff sim signoff/fieldtrim.toml flow`,
-100 s wall, 103 s of CPU on one core). A second run at 846532d, with the same flow files, gave the
-same figures in 94 s wall and 98 s of CPU.
+The flow bench of `signoff/fieldtrim.toml` runs the same script once. In the CI run of 688f573
+it gave the figures below from the routed and extracted layout. A `signoff sim` of the flow bench
+alone took 100 s wall and 103 s of CPU on one core (885f1f3).
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
-| Worst setup slack (ns) | 9.248 | 9.693 | at least 0, met |
-| Worst hold slack (ns) | 0.350 | 0.117 | at least 0, met |
+| Worst setup slack (ns) | 8.155 | 9.2805 | at least 0, met |
+| Worst hold slack (ns) | 0.3602 | 0.1185 | at least 0, met |
 | Routing, antenna and electrical violations | 0 | | at most 0, met |
-| Leakage (nW) | 344.1 | 202.9 | reported from the fast Liberty |
+| Leakage (nW) | 345.8 | 192.2 | reported from the fast Liberty |
 
 The worst setup slack is the 10 ns bound on `pd`. The clocked paths have more than 98 ns. The
-design has 54 flip-flops and about 450 cells.
+design has 54 flip-flops and about 450 cells. The fast Liberty is characterised at -40 C, and
+the kit has none at 95 C, so the slow one at 125 C bounds the leakage from above.
 
 ## Model
 

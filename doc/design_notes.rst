@@ -917,5 +917,5 @@ The CI run of commit 688f573 holds the model bench at three corners, the flow be
 planted faults, one of which reruns the model bench at every corner. CI took 1,494 s on 8 cores,
 against 924 s for the CI run of 880aa98. Its ``signoff run`` of the main configuration took
 1,446 s wall and 8,715 s of CPU (6,587 s before), of which the spec group took 1,048 s wall and
-the faults 398 s. The model bench's own log gives about 210 s of ngspice CPU a corner, 140 s of
+the faults 398 s. The model bench's own log gives 203 s to 208 s of ngspice CPU a corner, 119 s to 132 s of
 it the transistor calibration.

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice against the specification, and the changes made during the first
-cut were reviewed once more against the circuits and logic as built. Each finding below comes
+The plan was reviewed twice against the specification, the changes made during the first cut
+were reviewed once more against the circuits and logic as built, and the logic's reset and clock
+gate were reviewed when they were added. Each finding below comes
 with a concrete failing case. The tables keep the failing case, the fix, and the test or run of
 this project that covers it.
 Rows are the sign-off rows of the project's configuration and the specification's limits.

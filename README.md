@@ -102,7 +102,7 @@ caught by LVS, and `ft_core.area_um2` is 24,724.
 | ft_out | cascoded NMOS copies of the loads, PMOS folding mirror, two inverters, power-down clamp | vdda vss pdb da db out |
 | ft_chain | bias, DAC, step bias, core and output stage, `out` fed back to `dec` | vdda vss ibias pd pdb sel0..3 sense inn cal calb trim_p0..3 trim_n0..3 out tap |
 | fieldtrim_analog | the chain and the sense filter, `inn` joined to `tap` | vdda vss ipd ibias pd pdb sel0..3 cal calb trim_p0..3 trim_n0..3 out |
-| ft_calib | calibration state machine, 2-flop synchronisers on `cmp` and on the release of `pd`, kit clock-gate cell that stops the clock after `done` | clk pd cmp cal trim_p[3:0] trim_n[3:0] done code[4:0] |
+| ft_calib | calibration state machine, 2-flop synchronisers on `cmp` and on the release of `pd`, kit clock-gate cell that stops the clock while the reset is held and after `done` | clk pd cmp cal trim_p[3:0] trim_n[3:0] done code[4:0] |
 | ft_logic | ft_calib with the drivers of the analog control pins, the design of the OpenROAD flow | clk pd cmp cal calb pd_bias pdb trim_p[3:0] trim_n[3:0] done code[4:0] |
 
 The hysteresis is made by one extra unit current of the trim array, placed beside the inn device

@@ -269,13 +269,13 @@ follows 1/gm of the pair. We measured this with the drift bench before the step 
 temperature range with 15 mV injected between ``tap`` and ``inn``, and its band centre is read at
 the other end, both ways and with both signs.
 
-============  ============  ==========  ==================  =========
+============  ============  ==========  ==================  =================
 Corner        drift (mV)    step ratio  step at -40 C (mV)  step at 95 C (mV)
-============  ============  ==========  ==================  ================
+============  ============  ==========  ==================  =================
 typical       5.50          1.310       1.527               2.000
 slow_cold     5.30          1.312       1.543               2.025
 fast_hot      5.65          1.317       1.493               1.967
-============  ============  ==========  ==================  ================
+============  ============  ==========  ==================  =================
 
 The drift row allows 1.5 mV and the step ratio row 0.97 to 1.03, so the first cut misses both by
 far. The typical figures come from the deck run directly in ngspice with the typical models, the
@@ -721,8 +721,7 @@ The loads in the SDC are the gate charge of the analog devices on each pin, swun
 the platform's 0.173 fF/um. We assumed 200 um of wire into the core or the bias and 400 um for
 ``pdb``, which reaches the bias, DAC, step bias and output stage.
 
-============  ==========================================  =========  =========  ===
-
+============  ==========================================  =========  =========  ==========
 Pin           Gates                                       Gate (fF)  Wire (fF)  Load (fF)
 ============  ==========================================  =========  =========  ==========
 cal, calb     one 1u NMOS and one 1u PMOS switch each     2.65       34.6       38

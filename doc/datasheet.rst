@@ -233,8 +233,9 @@ layout figure. We estimate it from the device sizes of each schematic:
 
 The core's factor includes its tie rings, its wiring and the empty half of its box, so the estimate
 is likely high for a block of a few long devices, such as the two 90 um difference devices of
-ft_step. The sum leaves out the calibration logic, because its flow has not run, and the wiring
-between the blocks.
+ft_step. The sum leaves out the calibration logic and the wiring between the blocks. The routed
+logic has a core of 15,987 um2, floorplanned at 35% utilisation, of which its cells take about 6,270 um2 and
+fill cells the rest (flow bench of the CI run of a6b62f9, from the flow's own report).
 
 Layout
 ------

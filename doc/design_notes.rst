@@ -886,7 +886,10 @@ the logic. The flops are reset by ``pd`` itself, whose first value reaches Veril
 edge, and the synchronised release opens the clock gate. The clock still reaches the flops two
 edges after the release, so the calibration's timing is unchanged. The row that caught it was
 ``model_agreement``. The residual and inject benches would have caught it too, since each
-calibrates once from time zero.
+calibrates once from time zero. With the fix, the model bench at typical gave ``code_error`` 0
+again and the wake bench codes 1, 1 and 12 in 21.0, 21.0 and 32.0 us (``signoff sim`` at
+070922f), and the flow 8.155 ns of setup slack and 0.1185 ns of hold slack with no violation,
+as in the CI run of 688f573.
 
 Mismatch at the crossing corners
 --------------------------------

@@ -273,7 +273,8 @@ Nothing was simulated in that review. Findings 8 to 14 and the runs that now cov
        four. On a patched copy at fast_hot the fitted step fell from 1.489 mV to 1.191 mV and
        ``model.range_mv`` from 22.34 mV to 17.86 mV, so ``model_range`` failed while
        ``code_error`` stayed 0 (model bench on a patched copy of 1787186, schematic blocks
-       with the extracted core; design notes, Comparator model).
+       with the extracted core; design notes, Comparator model). signoff's fault check caught
+       it through ``model_range`` in the CI runs of 688f573 and a6b62f9.
    * - 13
      - The wake row was measured on a part whose search is short. The nominal draw calibrates to
        code +1 in 21 us, and a part near the end of the trim range needs about 48 cycles.

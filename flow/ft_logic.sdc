@@ -28,8 +28,9 @@ set_output_delay -max 900 -clock clk [get_ports {cal calb trim_p[*] trim_n[*] do
 set_output_delay -min 0 -clock clk [get_ports {cal calb trim_p[*] trim_n[*] done code[*]}]
 
 # ASYNCHRONOUS INPUTS
-# cmp and the release of pd enter through two-flop synchronisers, and pd asserts every flop
-# at once. Their paths keep a 10 ns bound on the wire and gates, and no hold check.
+# cmp enters through a two-flop synchroniser. pd resets every flop at once, and its release
+# reaches the clock gate through another, so no gated edge comes near the release at the flops.
+# Both keep a 10 ns bound on the wire and gates, and no hold check.
 set_input_delay 0 -clock clk [get_ports {pd cmp}]
 set_output_delay 0 -clock clk [get_ports {pd_bias pdb}]
 set_max_delay -ignore_clock_latency 10 -from [get_ports {pd cmp}]

@@ -921,3 +921,16 @@ against 924 s for the CI run of 880aa98. Its ``signoff run`` of the main configu
 1,446 s wall and 8,715 s of CPU (6,587 s before), of which the spec group took 1,048 s wall and
 the faults 398 s. The model bench's own log gives 203 s to 208 s of ngspice CPU a corner, 119 s to 132 s of
 it the transistor calibration.
+
+Model bench band from the range bench's deck
+--------------------------------------------
+
+The model bench's first block deck repeated the range bench's band search at codes 0, +15 and
+-15 line for line. It now runs ``benches/range.sp`` itself, with the corner's header, netlist and
+kit cells included, and a short deck (``benches/model/delay.sp``) steps the input across the
+code-0 band that the range run found. At 15c9ee1 with this change (``signoff sim`` of the model
+bench, one corner a core) every fitted parameter and figure came out as in the CI run of 688f573:
+``code_error`` 0, range 25.687, 28.759 and 22.340 mV, hysteresis 1.0137, 1.0156 and 1.0218
+steps. The band and delay runs took 75.5 s, 81.7 s and 70.6 s of ngspice CPU at typical,
+slow_cold and fast_hot, against 65.4 s, 71.2 s and 76.8 s in one deck in that CI run, because the
+delay deck settles the bias and tap once more. The corner took 212 s, 222 s and 215 s in all.

@@ -125,11 +125,13 @@ Model bench
 
 The ``model`` bench is a command bench (``python3 python/ftmeas/model.py``) that runs at each
 corner with the leaf cells of the library, the core from its extracted layout. Its decks are the
-templates in ``benches/model/``, filled in with the corner's header and netlist:
+range bench's own deck and the templates in ``benches/model/``, filled in with the corner's
+header and netlist:
 
-#. ``blocks.sp``: the chain on the mid-scale tap (SEL 8), the band at codes 0, +15 and -15, each
-   read on a 100 mV/ms ramp after a 2 mV DC search, then the decision delay at code 0 for a 10 mV
-   and a one-band overdrive (worse of the two edges, as in the delay bench).
+#. ``benches/range.sp``: the chain on the mid-scale tap (SEL 8), the band at codes 0, +15 and
+   -15, each read on a 100 mV/ms ramp after a 2 mV DC search.
+#. ``delay.sp``: the decision delay at code 0 for a 10 mV and a one-band overdrive beyond that
+   code-0 band (worse of the two edges, as in the delay bench).
 #. The fit above, from those trip points and delays.
 #. ``model_calibrate.sp``: the fitted model in place of the chain, with the kit drivers and the
    co-simulated calibration logic of the other benches, through two wake-ups with +8 mV and then

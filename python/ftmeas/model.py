@@ -12,6 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 DECKS = ROOT / "benches" / "model"
+RANGE_DECK = ROOT / "benches" / "range.sp"
 MODEL_SOURCE = ROOT / "model" / "ft_comparator.va"
 MODEL_OSDI = ROOT / "build" / "model" / "ft_comparator.osdi"
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -282,6 +283,16 @@ def write_deck(folder, name, values):
     return deck
 
 
+def write_range_deck(folder, values):
+    """The range bench's deck with the corner's header, netlist and kit cells, which signoff
+    adds to its own decks, included after its title line."""
+    lines = RANGE_DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    includes = [f".include {values[key]}" for key in ("HEADER", "NETLIST", "STDCELLS")]
+    deck = folder / "range.sp"
+    deck.write_text("\n".join([lines[0], *includes, *lines[1:]]) + "\n")
+    return deck
+
+
 def main():
     try:
         corner = os.environ["SIGNOFF_CORNER"]
@@ -300,8 +311,13 @@ def main():
         shutil.copy(header, folder / "corner_header.spice")
 
         # BLOCK RUNS AND FIT
-        lines = run_ngspice(write_deck(folder, "blocks.sp", values), folder)
-        trips, delays = parse_blocks(lines)
+        # The band at codes 0, +15 and -15 is the range bench's own run, and the delay deck
+        # steps the input across that code-0 band.
+        trips, _ = parse_blocks(run_ngspice(write_range_deck(folder, values), folder))
+        if 0 not in trips:
+            raise FitError("range.sp: no trip points at code 0")
+        values["UP0"], values["DOWN0"] = (f"{value:.9g}" for value in trips[0])
+        _, delays = parse_blocks(run_ngspice(write_deck(folder, "delay.sp", values), folder))
         parameters = fit(trips, delays)
         predicted = figures(parameters)
         card = model_card(parameters)

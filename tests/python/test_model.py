@@ -157,17 +157,17 @@ def test_code_error_with_no_common_offset_fails():
 
 def test_failed_measure_voids_the_run():
     with pytest.raises(model.FitError):
-        model.check_log("blocks.sp", ["trip code=0 up=1e-3 down=-1e-3",
+        model.check_log("range.sp", ["trip code=0 up=1e-3 down=-1e-3",
                                       " meas tran up find vd when v(out)=0.6 rise=1 failed!"])
 
 
 def test_solver_stop_voids_the_run():
     with pytest.raises(model.FitError):
-        model.check_log("blocks.sp", ["doAnalyses: TRAN:  Timestep too small; trouble with node ibias"])
+        model.check_log("range.sp", ["doAnalyses: TRAN:  Timestep too small; trouble with node ibias"])
 
 
 def test_clean_log_passes():
-    model.check_log("blocks.sp", ["trip code=0 up=1e-3 down=-1e-3", "ngspice-45 done"])
+    model.check_log("range.sp", ["trip code=0 up=1e-3 down=-1e-3", "ngspice-45 done"])
 
 
 # VERILOG-A AGAINST ITS EQUATIONS

@@ -934,3 +934,56 @@ bench, one corner a core) every fitted parameter and figure came out as in the C
 steps. The band and delay runs took 75.5 s, 81.7 s and 70.6 s of ngspice CPU at typical,
 slow_cold and fast_hot, against 65.4 s, 71.2 s and 76.8 s in one deck in that CI run, because the
 delay deck settles the bias and tap once more. The corner took 212 s, 222 s and 215 s in all.
+
+Wake-ups with the code-0 band edge at the first decision
+--------------------------------------------------------
+
+No CI bench put a code-0 band edge near the first decision, so a stale first decision (Next
+changes A of the plan) was seen only in two points of the recorded sweep. The marginal bench
+(``python/ftmeas/marginal.py``, a command bench) finds both edges of the code-0 band in a short
+search deck first: the chain with the inputs shorted to the SEL 8 tap, code 0 forced and a DC
+sweep of the offset between ``inn`` and the tap, 0.25 mV steps and then 0.02 mV steps from 1 mV
+outside the band. A second deck then wakes the chain with the co-simulated logic twice, once with
+the offset a tenth of the band below the rising edge (where ``out`` settles high) and once a tenth
+above the falling edge (where it settles low). After each ``done`` the sense level ramps 5 mV each
+side of the tap at 400 mV/ms, and the residual is half the sum of the two trip points. The sense
+filter and the comparator lag the same on both ramps, so they leave the centre alone.
+
+Both edges are needed. At release every trim unit is off and the band is nearly closed, so the
+early code-0 level follows the band centre without the units. If that centre lies below the
+settled band, a part just below the rising edge reads low at the first decision and flips high
+later. If it lies above, a part just above the falling edge reads high and flips low.
+
+First figures, before any change to the start of the bias or to the logic (1f505a3, extracted
+core, nominal draw, one ``signoff sim`` a corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code-0 band (mV)
+     - Codes
+     - Residuals (mV)
+     - CPU s
+   * - typical
+     - 1.225 to 2.935
+     - 1, -1
+     - 0.682, 0.687
+     - 238
+   * - slow_cold
+     - 0.835 to 2.736
+     - 1, -1
+     - 0.766, 0.759
+     - 231
+   * - fast_hot
+     - 1.637 to 3.134
+     - 2, -1
+     - 2.072, 0.602
+     - 206
+
+At fast_hot the first wake-up, 1.488 mV injected, kept code 2 where code 1 is right, as the sweep
+point at 1.494 mV did. The bench costs about 3.5 core-minutes a corner, above the 2 core-minutes
+aimed at. Of that, the search takes 8 s to 12 s, the four ramps about 12 s, and each wake-up about
+80 s to 100 s. A wake-up with the logic places about 270 time points in each clock cycle, most
+within a few nanoseconds of the clock edges, which a cheaper step control did not change (bridge
+edges of 2 ns in place of 0.2 ns gave 8,734 accepted points against 8,747 for the first 40 us).

@@ -985,5 +985,5 @@ At fast_hot the first wake-up, 1.488 mV injected, kept code 2 where code 1 is ri
 point at 1.494 mV did. The bench costs about 3.5 core-minutes a corner, above the 2 core-minutes
 aimed at. Of that, the search takes 8 s to 12 s, the four ramps about 12 s, and each wake-up about
 80 s to 100 s. A wake-up with the logic places about 270 time points in each clock cycle, most
-within a few nanoseconds of the clock edges, which a cheaper step control did not change (bridge
-edges of 2 ns in place of 0.2 ns gave 8,734 accepted points against 8,747 for the first 40 us).
+within a few nanoseconds of the clock edges. Slower edges out of the logic's bridges (2 ns in
+place of 0.2 ns) did not change that: 8,734 accepted points against 8,747 for the first 40 us.

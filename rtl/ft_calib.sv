@@ -23,6 +23,7 @@ module ft_calib (
 
   localparam logic [3:0]        SETTLE_LAST = 4'd3;   // 4 cycles after the 2 of the reset synchroniser
   localparam logic [3:0]        DECIDE_LAST = 4'd2;   // 3 cycles
+  localparam logic [3:0]        STALE       = 4'd2;   // compares behind the synchroniser
   localparam logic signed [5:0] SCAN_END    = 6'sd21;
   localparam logic [4:0]        BACK_STEPS  = 5'd16;
   localparam logic signed [6:0] CODE_MAX    = 7'sd15;
@@ -30,6 +31,7 @@ module ft_calib (
   state_t             state;
   logic [3:0]         timer;
   logic [4:0]         steps;
+  logic [1:0]         guard;       // compares left that read samples from before the scan
   logic signed [5:0]  counter;     // search counter, -21 to +21
   logic signed [5:0]  first_edge;  // A
   logic signed [5:0]  second_edge; // B
@@ -69,6 +71,7 @@ module ft_calib (
   state_t             state_next;
   logic [3:0]         timer_next;
   logic [4:0]         steps_next;
+  logic [1:0]         guard_next;
   logic signed [5:0]  counter_next;
   logic signed [5:0]  first_edge_next;
   logic signed [5:0]  second_edge_next;
@@ -81,6 +84,7 @@ module ft_calib (
     state_next       = state;
     timer_next       = timer;
     steps_next       = steps;
+    guard_next       = guard;
     counter_next     = counter;
     first_edge_next  = first_edge;
     second_edge_next = second_edge;
@@ -104,12 +108,33 @@ module ft_calib (
           timer_next       = '0;
           first_level_next = sync_out;
           counter_next     = sync_out ? 6'sd1 : -6'sd1;
+          guard_next       = 2'(STALE);
           state_next       = SCAN_OUT;
         end
       end
 
+      // cmp passes two flops, so the two compares after a decision read samples taken before
+      // the scan's first code. Counting clk edges from the release of pd, the decision at edge 9
+      // reads the sample of edge 7, and the compares at edges 10 and 11 read the samples of edges
+      // 8 and 9, both at code 0. A code-0 sample that differs from the decision means the level
+      // moved after edge 7, so it becomes a new decision and the scan restarts from code 0 the
+      // other way. After a new decision at edge t the compares at t+1 and t+2 again read samples
+      // from before its scan: that of edge 9, which may decide once more, and samples at codes of
+      // the abandoned direction, which are ignored. The first code of every scan is read at t+3,
+      // so a scan that flips at once keeps its edge. timer counts the code-0 compares.
       SCAN_OUT: begin
-        if (sync_out != first_level) begin
+        if (timer != STALE)
+          timer_next = timer + 4'd1;
+
+        if (guard != 2'd0) begin
+          guard_next   = guard - 2'd1;
+          counter_next = counter + direction;
+          if (timer != STALE && sync_out != first_level) begin
+            first_level_next = sync_out;
+            counter_next     = sync_out ? 6'sd1 : -6'sd1;
+            guard_next       = 2'(STALE);
+          end
+        end else if (sync_out != first_level) begin
           first_edge_next = counter;
           counter_next    = counter - direction;
           steps_next      = 5'd1;
@@ -153,6 +178,7 @@ module ft_calib (
         state_next   = SETTLE;
         timer_next   = '0;
         steps_next   = '0;
+        guard_next   = '0;
         counter_next = '0;
         code_next    = '0;
         cal_next     = 1'b1;
@@ -204,6 +230,7 @@ module ft_calib (
       state       <= SETTLE;
       timer       <= '0;
       steps       <= '0;
+      guard       <= '0;
       counter     <= '0;
       first_edge  <= '0;
       second_edge <= '0;
@@ -219,6 +246,7 @@ module ft_calib (
       state       <= state_next;
       timer       <= timer_next;
       steps       <= steps_next;
+      guard       <= guard_next;
       counter     <= counter_next;
       first_edge  <= first_edge_next;
       second_edge <= second_edge_next;

@@ -12,6 +12,8 @@ module comparator_model (
   integer delay_law;          // 0 fixed lag, 1 review law, 2 transistor law
   real    due;
   bit     pending;
+  real    move_at;            // time at which the band centre moves
+  integer move_tenths;        // band centre movement in tenths of a code
 
   localparam real FIXED_DELAY_NS = 50.0;
   localparam real PERIOD_NS = 1000.0;
@@ -23,11 +25,18 @@ module comparator_model (
     lag_cycles = lag;
     delay_law = law;
     pending = 1'b0;
+    move_tenths = 0;
     out = level;
     if (2 * offset > hysteresis)
       out = 1'b1;
     else if (2 * offset < -hysteresis)
       out = 1'b0;
+  endtask
+
+  // A band that moves once models a trim bias still settling after the release of pd.
+  task automatic move(input real at, input integer tenths);
+    move_at = at;
+    move_tenths = tenths;
   endtask
 
   // DELAY
@@ -54,6 +63,11 @@ module comparator_model (
   real    candidate;
 
   always #10 begin
+    if (move_tenths != 0 && $realtime >= move_at) begin
+      offset_tenths = offset_tenths + move_tenths;
+      move_tenths = 0;
+    end
+
     drive = 2 * (offset_tenths - 10 * code);
     want = out;
     if (!out && drive > hysteresis_tenths)

@@ -30,8 +30,10 @@ module ft_calib_tb;
   integer log;
   integer longest = 0;
 
+  // offset is the settled band centre. A nonzero shift starts the band that far from it and
+  // moves it there move_delay after clock edge 7 from the release of pd.
   task automatic run_case(input integer offset, input integer hysteresis, input integer lag,
-                          input integer law);
+                          input integer law, input integer shift, input real move_delay);
     realtime released;
     integer  trim;
     integer  error;
@@ -40,14 +42,19 @@ module ft_calib_tb;
     integer  expected;
     bit      fail;
     bit      rule_fail;
+    string   details;
 
     pd = 1'b1;
-    model.start(offset, hysteresis, lag, law, cases % 2);
+    model.start(offset - shift, hysteresis, lag, law, cases % 2);
 
     // Release pd at a phase that walks across the clock period from case to case.
     #(2000.25 + (cases * 377) % 1000);
     pd = 1'b0;
     released = $realtime;
+    if (shift != 0) begin
+      repeat (7) @(posedge clk);
+      model.move($realtime + move_delay, shift);
+    end
     while (done !== 1'b1 && $realtime - released < 60000.0)
       #100;
     cycles = ($realtime - released) / 1000.0;
@@ -81,13 +88,16 @@ module ft_calib_tb;
 
     // The review law is a listed miss: its failures are counted and logged on their own.
     if (fail || rule_fail) begin
+      details = $sformatf("lag %0d", lag);
+      if (shift != 0)
+        details = {details, $sformatf(" moved %0.1f at edge 7 + %0.0f ns", shift / 10.0, move_delay)};
       if (law == 1)
         review_failures = review_failures + 1;
       else
         failures = failures + 1;
-      $fdisplay(log, "FAIL %s offset %0.1f hysteresis %0.1f lag %0d trim %0d done %b cal %b%s",
+      $fdisplay(log, "FAIL %s offset %0.1f hysteresis %0.1f %s trim %0d done %b cal %b%s",
                 law == 1 ? "review_law" : law == 2 ? "transistor_law" : "fixed_lag",
-                offset / 10.0, hysteresis / 10.0, lag, trim, done, cal, rule_fail ? " rule" : "");
+                offset / 10.0, hysteresis / 10.0, details, trim, done, cal, rule_fail ? " rule" : "");
     end
     cases = cases + 1;
   endtask
@@ -97,6 +107,8 @@ module ft_calib_tb;
   integer hysteresis;
   integer lag;
   integer law;
+  integer shift;
+  integer move;
   string  log_name;
 
   initial begin
@@ -111,12 +123,24 @@ module ft_calib_tb;
     for (hysteresis = 5; hysteresis <= 15; hysteresis = hysteresis + 5)
       for (lag = 0; lag <= 3; lag = lag + 1)
         for (offset = -170; offset <= 170; offset = offset + 1)
-          run_case(offset, hysteresis, lag, 0);
+          run_case(offset, hysteresis, lag, 0, 0, 0.0);
 
     for (law = 1; law <= 2; law = law + 1)
       for (hysteresis = 5; hysteresis <= 15; hysteresis = hysteresis + 5)
         for (offset = -170; offset <= 170; offset = offset + 1)
-          run_case(offset, hysteresis, 0, law);
+          run_case(offset, hysteresis, 0, law, 0, 0.0);
+
+    // MOVING BAND
+    // The band moves by a fraction of a step after the sample of edge 7 and before those of
+    // edges 8 and 9, which the first compares of the scan read. Both laws decide well within
+    // a period, so the move reaches cmp before edge 9.
+    for (law = 0; law <= 2; law = law + 2)
+      for (move = 0; move <= 1; move = move + 1)
+        for (hysteresis = 5; hysteresis <= 15; hysteresis = hysteresis + 5)
+          for (shift = -4; shift <= 4; shift = shift + 2)
+            if (shift != 0)
+              for (offset = -16; offset <= 16; offset = offset + 1)
+                run_case(offset, hysteresis, 0, law, shift, 300.0 + 1000.0 * move);
 
     $fdisplay(log, "cases = %0d", cases);
     $fdisplay(log, "longest calibration = %0d cycles", longest);

@@ -934,3 +934,109 @@ bench, one corner a core) every fitted parameter and figure came out as in the C
 steps. The band and delay runs took 75.5 s, 81.7 s and 70.6 s of ngspice CPU at typical,
 slow_cold and fast_hot, against 65.4 s, 71.2 s and 76.8 s in one deck in that CI run, because the
 delay deck settles the bias and tap once more. The corner took 212 s, 222 s and 215 s in all.
+
+Stale compares after the first decision
+---------------------------------------
+
+The calibration logic takes its scan direction from ``cmp`` at code 0, and the trim bias may
+still be settling when that sample is taken (design review, findings 18 and 24). Counting
+``clk`` edges from the release of ``pd``, the first gated edge is edge 3 and the decision is
+taken at edge 9 from the sample of edge 7, because ``cmp`` passes the two-flop synchroniser. The
+code leaves 0 at edge 9, so the next two compares still read samples taken at code 0.
+
+=======  ==============  ===============  ==========================================
+Edge     Sample read     Code at sample   Use
+=======  ==============  ===============  ==========================================
+9        edge 7          0                first decision
+10       edge 8          0                new decision if it differs
+11       edge 9          0                new decision if it differs
+12       edge 10         first scan code  scan compare
+=======  ==============  ===============  ==========================================
+
+The first logic took a code-0 sample that differed from the decision as the first edge of the
+scan. A code-0 level that moved after edge 7 then sent the scan the wrong way and ended it at
+once, which is the sweep record's miss at fast_hot with one step injected (A = -1, B = 4, code 2
+where 1 is right).
+
+The logic now treats the two compares after a decision as part of that decision. A compare at
+edge 10 or 11 whose sample differs from the decision becomes a new decision, and the scan
+restarts from code 0 the other way. After a new decision at edge t the compares at t+1 and t+2
+again read samples from before its scan. The sample of edge 9 may decide once more, and samples
+taken at codes of an abandoned direction are ignored. After new decisions at both edges 10 and 11
+the compare at edge 12 reads code 1 of the first direction, which lies beyond code 0 on the side
+of the other level. Taken as a decision, it could turn the scan round at every cycle when a band
+edge sits near code 0. The first code of each scan is read at t+3.
+
+- No more is ignored. A scan that flips at its first code is read at edge 12, and a
+  recalibration from a kept code will do so. A scratch copy that guarded three compares gave 470
+  failures in the logic bench.
+- A new decision adds one or two cycles to the wake-up. The longest calibration in the logic
+  bench is still 44 cycles.
+- The guard covers a level that moves between edges 7 and 9. A level that still moves after
+  edge 9 is read as a scan edge, so the trim bias must have settled by the sample of edge 7.
+- It costs a 2-bit counter. The routed logic has 6,624 um2 of cells in a core of 17,026 um2,
+  against about 6,270 um2 in 15,987 um2 in the CI run of a6b62f9.
+
+The logic bench now has a moving band. The comparator model starts its band a fraction of a
+step away (0.2 or 0.4 code, either way) and moves it to the settled centre 300 ns or 1300 ns
+after edge 7, so the change reaches ``cmp`` before the sample of edge 8 or of edge 9. The
+settled centres run from -1.6 to +1.6 codes in tenths, across both code-0 band edges at
+hysteresis 0.5, 1.0 and 1.5 steps, under the fixed 50 ns delay and the transistor law. Each of
+these 1,584 cases must end within 0.7 code of the settled centre and follow the finish rule.
+A print added to a scratch copy of the logic counted 36 new decisions at edge 10 and 36 at
+edge 11 in these cases.
+
+The planted fault ``logic_stale_first_edge`` removes the guard. Applied to a copy of 4e238d0, the
+logic bench counted 24 failures, all with the move at 300 ns, at hysteresis 1.0 and 1.5 steps,
+under both laws, with trim +-2 for settled centres of 0.6 to 1.1 code. The moves at 1300 ns pass
+without the guard too, so they check the new decision at edge 11 but do not catch the fault.
+
+======================================  ================================================  =======
+Run (4e238d0)                           Figures                                           CPU (s)
+======================================  ================================================  =======
+logic bench                             7,722 cases, 0 failures, 62 review-law misses     29.4
+                                        (the same cases as before)
+logic bench with the fault, on a copy   24 failures                                       29.5
+flow                                    setup slack 8.287 ns slow, 9.331 ns fast, hold    106
+                                        0.369 ns and 0.125 ns, 0 violations, leakage
+                                        203.5 nW fast
+wake, typical                           codes 1, 1, 12 in 21.0, 21.0 and 32.0 us,         383
+                                        ``alarm_ok`` 1, 29.57 uA (schematic blocks
+                                        with the extracted core)
+======================================  ================================================  =======
+
+The wake bench gave the same codes, times and currents before the change, with every ``out``
+edge at the same time, because its code-0 level does not move after edge 7 at typical. The
+co-simulation library was rebuilt (``make cosim``) before that run. The flow and wake runs were
+made on the working tree just before 4e238d0 was committed, with its logic.
+
+Decision delay at small overdrive
+---------------------------------
+
+The two scans lag alike only if the comparator decides within a period at the first code past
+a trip point (see Unequal scan lag under an overdrive-dependent delay). The logic gives the
+comparator about 900 ns of each period, since the trim pins change within 100 ns of the clock
+edge. We ran the delay bench at the three corners (``signoff sim`` with the circuits of 92eda21,
+schematic blocks with the extracted core, about 55 s of wall time a corner on one thread, CPU
+time not recorded). At fast_hot we ran its deck once more with the small step at 0.003 and
+0.0003 of the band (27.4 s and 26.6 s of CPU).
+
+==========  ===========  ==============  ===============  ================
+Corner      One step     0.03 step       0.003 step       0.0003 step
+==========  ===========  ==============  ===============  ================
+typical     76.3 ns      286.5 ns        not run          not run
+slow_cold   69.8 ns      248.4 ns        not run          not run
+fast_hot    92.6 ns      340.0 ns        444.6 ns         463.1 ns
+==========  ===========  ==============  ===============  ================
+
+A logarithmic law through the one-step and 0.03-step points grows by at most 70.6 ns a factor
+of e (fast_hot), and the finer points at fast_hot lie below it (it gives 502 ns and 665 ns).
+On that law the decision reaches 900 ns only within 1.1e-5 step of a trip point at fast_hot,
+1.1e-6 at typical and 8e-8 at slow_cold. Taken from the 0.0003-step point at fast_hot, the same
+slope puts it within 6e-7 step, about 0.9 nV. In the typical wake bench the ``out`` edge of each
+scan came 39 ns to 146 ns after the clock edge that applied its code, trim switching included.
+A decision that did take longer than the period would move one scan by a code and the trim by
+half a code. The law of the logic bench's listed misses (0.7 us at one step, 1.1 us at 0.4 step)
+is 7.6 times slower at one step than the slowest corner, so we keep its misses listed and do not
+change the search for it. No noise figure of the comparator was computed, so this note does not
+claim how noise acts so close to a trip point.

@@ -56,6 +56,8 @@ if (edges_up eq 1) and (edges_down eq 1) and (finished eq 1)
   meas tran up find vd when v(out)=$vhalf rise=1 td=90u
   meas tran down find vd when v(out)=$vhalf fall=1 td=90u
   let residual_mv = 1e3 * abs(up + down) / 2
+  let centre_mv = 1e3 * (up + down) / 2
+  echo "centre_mv = $&centre_mv"
 else
   echo "fail: out needs one edge in each ramp after done"
   let residual_mv = 1e3

@@ -20,7 +20,7 @@ FULL_CODE = 15
 TEN_MV = 10e-3
 
 # The sign of the transistor calibration alternates between corners.
-TRANSISTOR_OFFSET = {"typical": 8e-3, "slow_cold": -8e-3, "fast_hot": 8e-3}
+TRANSISTOR_OFFSET = {"typical": 8e-3, "slow_cold": -8e-3, "fast_hot": 8e-3, "ss_hot": -8e-3}
 
 TRIP = re.compile(r"^trip code=(-?\d+) up=(\S+) down=(\S+)\s*$")
 DELAY = re.compile(r"^delay overdrive=(\S+) rise=(\S+) fall=(\S+)\s*$")

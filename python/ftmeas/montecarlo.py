@@ -12,10 +12,14 @@ from pathlib import Path
 
 import numpy as np
 
-from ftmeas import model
+from ftmeas import model, records, sweep
 
 ROOT = model.ROOT
 CORNERS = ("typical", "slow_cold", "fast_hot")
+MAIN_CONFIG = "signoff/fieldtrim.toml"
+# ss_hot is a crossing corner of the sweep, fitted for the comparison with it only.
+CONFIGS = {"ss_hot": "crossings/fieldtrim_crossings.toml"}
+SAMPLES = 30
 PERIOD = 56e-6          # one wake-up: 4 us of power-down, then up to 49 us of calibration
 RELEASE = 4e-6
 READ = 55e-6
@@ -30,10 +34,10 @@ class RecordError(RuntimeError):
 
 
 # PRE-TRIM OFFSETS
-def offsets_from_logs(folder):
-    """offset_mv of every sample log under a signoff run folder of the offset bench."""
+def offsets_from_logs(folder, corner="typical"):
+    """offset_mv of every sample log of one corner under a signoff run folder of the offset bench."""
     values = []
-    for log in sorted(Path(folder).glob("**/typical_sample_*/run.log")):
+    for log in sorted(Path(folder).glob(f"**/{corner}_sample_*/run.log")):
         found = [OFFSET_FIGURE.match(line.strip()) for line in log.read_text().splitlines()]
         found = [match for match in found if match]
         if len(found) != 1:
@@ -67,7 +71,7 @@ def ensure_fit(corner, folder):
     run = folder / f"fit-{corner}"
     fitted = run / "spec" / "model" / corner / "fitted.txt"
     if not fitted.exists():
-        subprocess.run(["signoff", "sim", "signoff/fieldtrim.toml", "model", "--corner", corner,
+        subprocess.run(["signoff", "sim", CONFIGS.get(corner, MAIN_CONFIG), "model", "--corner", corner,
                         "-j", "1", "--out", str(run)], cwd=ROOT, check=True)
     if not fitted.exists():
         raise RecordError(f"the model bench at {corner} wrote no fit")
@@ -118,7 +122,7 @@ def pwl(points):
     return " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
 
 
-def batch_deck(draws, parameters, header):
+def batch_deck(draws, parameters, header, own_offset=False):
     powerdown, offsets = [(0.0, 0.0)], [(0.0, 0.0)]
     for index, draw in enumerate(draws):
         start = index * PERIOD
@@ -126,7 +130,7 @@ def batch_deck(draws, parameters, header):
                       (start + PERIOD, 0.0)]
         offsets += [(start + 1e-6, offsets[-1][1]), (start + 1.1e-6, draw)]
     powerdown[0] = (0.0, "{vdd}")
-    card = dict(parameters, offset=0.0)
+    card = parameters if own_offset else dict(parameters, offset=0.0)
     values = {
         "HEADER": header,
         "ROOT": ROOT,
@@ -155,10 +159,10 @@ def read_codes(path, count, supply):
     return codes
 
 
-def run_batch(folder, draws, parameters, header, supply):
+def run_batch(folder, draws, parameters, header, supply, own_offset=False):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {model.MODEL_OSDI}\n")
-    (folder / "batch.sp").write_text(batch_deck(draws, parameters, header))
+    (folder / "batch.sp").write_text(batch_deck(draws, parameters, header, own_offset))
     result = subprocess.run(["ngspice", "-b", "batch.sp"], cwd=folder, text=True,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     (folder / "batch.log").write_text(result.stdout)
@@ -172,6 +176,35 @@ def supply_of(header):
     if not match:
         raise RecordError(f"{header}: no vdd parameter")
     return float(match[1])
+
+
+# COMPARISON WITH THE SWEEP
+def compare_sweep(points, codes, parameters):
+    """Each sweep point (offset, transistor code, residual, signed centre in mV) beside the model's
+    code there, its own residual from the fitted law, and the reason that the codes differ."""
+    rows = []
+    for (offset, code, residual, centre), model_code in zip(points, codes):
+        unrounded = ideal_codes([parameters["offset"] + offset], parameters)[0]
+        model_centre_mv = 1e3 * (parameters["offset"] + offset + trim_shift(model_code, parameters))
+        rows.append({"offset": offset, "code": code, "residual_mv": residual, "model_code": model_code,
+                     "model_residual_mv": abs(model_centre_mv), "unrounded": unrounded,
+                     "cause": difference_cause(offset, code, centre, model_code, unrounded, parameters)})
+    return rows
+
+
+def difference_cause(offset, code, centre_mv, model_code, unrounded, parameters):
+    """Why the model's code and the transistors' differ at one sweep point, or None when they agree.
+    The transistors' own code-0 centre follows from their band centre after trim at their code."""
+    if code == model_code:
+        return None
+    if abs(centre_mv) > LIMIT_MV:
+        return (f"the transistors miss the residual limit here ({abs(centre_mv):.3f} mV at code {code}), "
+                "so their code is not the one the law asks for")
+    transistor_zero = 1e-3 * centre_mv - trim_shift(code, parameters) - offset
+    boundary = abs(abs(unrounded) - math.floor(abs(unrounded)) - 0.5)
+    return (f"the model's unrounded code is {unrounded:+.2f}, {boundary:.2f} code from its rounding "
+            f"boundary, and its code-0 centre lies {1e3 * (parameters['offset'] - transistor_zero):+.3f} mV "
+            "from the transistors', as their residual here and the fitted step imply")
 
 
 # RECORD
@@ -206,7 +239,8 @@ def write_plot(path, results):
     plt.close(figure)
 
 
-def write_record(path, picture, results, source, mean, sigma, count, seed, workers, commit, cpu):
+def write_record(path, picture, results, comparisons, uncompared, sweep_commit, count, seed, workers,
+                 commit, cpu):
     lines = [
         "Residual offset over drawn offsets",
         "==================================",
@@ -214,19 +248,29 @@ def write_record(path, picture, results, source, mean, sigma, count, seed, worke
         f"Generated by ``make montecarlo`` (python/ftmeas/montecarlo.py) at commit {commit}. Do not",
         "edit by hand.",
         "",
-        f"We drew {count} offsets before trim from a normal distribution with the mean and sigma of",
-        f"{source}, {mean:.3f} mV and {sigma:.3f} mV (seed {seed}). The same draws ran at",
-        "every corner through the Verilog-A model with that corner's fit from the model bench and",
-        "through the co-simulated calibration logic, 100 wake-ups to an ngspice run. The model's own offset is",
-        "set to zero and each draw is injected between the tap and the inn input. The residual of a",
-        "draw is its band centre after trim from the fitted linear law at the code the logic chose",
-        "(draw plus step_p times a positive code, or minus step_n times a negative one). These are",
-        "model figures, not transistor figures.",
+        f"We drew {count} offsets before trim at each corner from a normal distribution with the mean",
+        "and sigma of that corner's own mismatch draws of the offset bench (table below), from one",
+        f"set of {count} standard normal numbers (seed {seed}). They ran through the Verilog-A model with",
+        "that corner's fit from the model bench and through the co-simulated calibration logic, 100",
+        "wake-ups to an ngspice run. The model's own offset is set to zero and each draw is injected",
+        "between the tap and the inn input. The residual of a draw is its band centre after trim from",
+        "the fitted linear law at the code the logic chose (draw plus step_p times a positive code, or",
+        "minus step_n times a negative one). These are model figures, not transistor figures.",
+        "",
+        "The model leaves out the start of the bias after the release of pd (it decides on settled",
+        "levels from the first clock edge), the mismatch of the trim units and of the step bias (its",
+        "law is linear with one step a side), noise, and any change of the offset with the code other",
+        "than the fitted steps. A draw that the transistors would calibrate wrongly for one of these",
+        "reasons does not show here. The comparison with the sweep below shows where the two differ",
+        "on the nominal draw.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
         "",
         "   * - Corner",
+        "     - Offset draws",
+        "     - Mean (mV)",
+        "     - Sigma (mV)",
         "     - step_p (mV)",
         "     - step_n (mV)",
         "     - Largest (mV)",
@@ -243,6 +287,9 @@ def write_record(path, picture, results, source, mean, sigma, count, seed, worke
         stats = result["summary"]
         lines += [
             f"   * - {corner}",
+            f"     - {result['samples']}",
+            f"     - {result['mean']:.3f}",
+            f"     - {result['sigma']:.3f}",
             f"     - {1e3 * result['parameters']['step_p']:.3f}",
             f"     - {1e3 * result['parameters']['step_n']:.3f}",
             f"     - {stats['largest']:.3f}",
@@ -270,7 +317,30 @@ def write_record(path, picture, results, source, mean, sigma, count, seed, worke
                       f"     - {result['codes'][index]}", f"     - {result['residual_mv'][index]:.3f}"]
     else:
         lines.append(f"No draw has a residual above {LIMIT_MV} mV at any corner.")
-    lines += ["", f"The run used {workers} parallel ngspice runs at most and {cpu:.0f} s of ngspice CPU time in all.", ""]
+    lines += ["", "Model against the transistors at the sweep's points", "---------------------------------------------------", "",
+              f"Each point of the injected-offset sweep (``make sweep`` at commit {sweep_commit}, nominal",
+              "draw) ran again through the model fitted at the same corner, with the model's own fitted",
+              "offset kept and the sweep's offset injected. The transistor code and residual are the",
+              "sweep's.", ""]
+    for corner, rows in comparisons.items():
+        body = [[f"{1e3 * row['offset']:.3f}", str(row["code"]), str(row["model_code"]),
+                 f"{row['unrounded']:+.2f}", f"{row['residual_mv']:.3f}", f"{row['model_residual_mv']:.3f}"]
+                for row in rows]
+        lines += [f"{corner}:", "", records.rst_table(
+            ["Injected (mV)", "Transistor code", "Model code", "Model unrounded", "Transistor residual (mV)",
+             "Model residual (mV)"], body), ""]
+        differing = [row for row in rows if row["cause"] is not None]
+        if differing:
+            lines += [f"At {corner} the codes differ at {len(differing)} of {len(rows)} points:", ""]
+            lines += [f"- {1e3 * row['offset']:.3f} mV: transistors {row['code']}, model {row['model_code']}; "
+                      f"{row['cause']}." for row in differing]
+        else:
+            lines.append(f"At {corner} the codes agree at every one of the {len(rows)} points.")
+        lines.append("")
+    if uncompared:
+        lines += [f"The sweep's points at {', '.join(uncompared)} have no model fit and are not compared.", ""]
+    lines += [f"The run used {workers} parallel ngspice runs at most and {cpu:.0f} s of ngspice CPU time in all,",
+              "apart from the offset and model benches.", ""]
     path.write_text("\n".join(lines))
 
 
@@ -280,61 +350,77 @@ def main(argv=None):
     parser.add_argument("--draws", type=int, default=2000)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--corner", action="append", choices=CORNERS)
-    parser.add_argument("--offsets", help="signoff out folder of the offset bench with 30 samples at typical")
+    parser.add_argument("--offsets", help="signoff out folder of the offset bench with 30 samples at each corner")
+    parser.add_argument("--sweep", default=str(sweep.OUT / sweep.POINTS), help="points.csv of make sweep")
     args = parser.parse_args(argv)
     corners = args.corner or list(CORNERS)
     full = args.draws == 2000 and corners == list(CORNERS)
     work = ROOT / "build" / "montecarlo"
     work.mkdir(parents=True, exist_ok=True)
+    points, sweep_commit = sweep.read_points(args.sweep)
+    points = {corner: sorted(found) for corner, found in points.items()}
 
-    # OFFSET DISTRIBUTION
+    # OFFSET DISTRIBUTION OF EACH CORNER
     offsets_run = Path(args.offsets) if args.offsets else work / "offset"
-    if not args.offsets and not list(offsets_run.glob("**/typical_sample_*/run.log")):
-        subprocess.run(["signoff", "sim", "signoff/fieldtrim.toml", "offset", "--corner", "typical",
-                        "--samples", "30", "-j", str(min(args.workers, 2)), "--out", str(offsets_run)],
-                       cwd=ROOT, check=True)
-    measured = offsets_from_logs(offsets_run)
-    mean, sigma = offset_distribution(measured)
-    draws_mv = np.random.default_rng(args.seed).normal(mean, sigma, args.draws)
-    draws = 1e-3 * draws_mv
+    distributions = {}
+    for corner in corners:
+        if not args.offsets and not list(offsets_run.glob(f"**/{corner}_sample_*/run.log")):
+            subprocess.run(["signoff", "sim", MAIN_CONFIG, "offset", "--corner", corner, "--samples",
+                            str(SAMPLES), "-j", str(args.workers), "--out", str(offsets_run / corner)],
+                           cwd=ROOT, check=True)
+        measured = offsets_from_logs(offsets_run, corner)
+        distributions[corner] = (len(measured), *offset_distribution(measured))
+    normal = np.random.default_rng(args.seed).normal(0.0, 1.0, args.draws)
 
-    # BATCHES AT EVERY CORNER
+    # BATCHES AT EVERY CORNER, AND THE SWEEP'S POINTS
+    compared = [corner for corner in points if corner in CORNERS or corner in CONFIGS]
+    fits = {corner: ensure_fit(corner, work) for corner in dict.fromkeys([*corners, *compared])}
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    jobs = {}
-    fits = {corner: ensure_fit(corner, work) for corner in corners}
+    jobs, sweep_jobs = {}, {}
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         for corner in corners:
             parameters = read_fit(fits[corner][0])
             header = fits[corner][1]
-            supply = supply_of(header)
+            _, mean, sigma = distributions[corner]
+            draws = 1e-3 * (mean + sigma * normal)
             for first in range(0, args.draws, BATCH):
                 folder = work / corner / f"batch_{first:04d}"
-                jobs[(corner, first)] = (parameters, pool.submit(
-                    run_batch, folder, draws[first:first + BATCH], parameters, header, supply))
+                jobs[(corner, first)] = (parameters, draws, pool.submit(
+                    run_batch, folder, draws[first:first + BATCH], parameters, header, supply_of(header)))
+        for corner in compared:
+            parameters = read_fit(fits[corner][0])
+            header = fits[corner][1]
+            offsets = [offset for offset, *_ in points[corner]]
+            sweep_jobs[corner] = (parameters, pool.submit(run_batch, work / corner / "sweep", offsets, parameters,
+                                                          header, supply_of(header), True))
     results = {}
     for corner in corners:
         codes = []
         for first in range(0, args.draws, BATCH):
-            parameters, job = jobs[(corner, first)]
+            parameters, draws, job = jobs[(corner, first)]
             codes += job.result()
         residual_mv = 1e3 * residuals(draws, codes, parameters)
         off_ideal = np.abs(np.array(codes) - ideal_codes(draws, parameters))
-        results[corner] = {"parameters": parameters, "codes": codes, "draws_mv": draws_mv,
+        count, mean, sigma = distributions[corner]
+        results[corner] = {"parameters": parameters, "codes": codes, "draws_mv": 1e3 * draws,
                            "residual_mv": residual_mv, "summary": summary(residual_mv),
-                           "off_ideal": float(off_ideal.max()),
+                           "off_ideal": float(off_ideal.max()), "samples": count, "mean": mean, "sigma": sigma,
                            "delay_small_ns": 1e9 * small_overdrive_delay(parameters)}
+    comparisons = {corner: compare_sweep(points[corner], job.result(), parameters)
+                   for corner, (parameters, job) in sweep_jobs.items()}
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     # RECORD
     target = ROOT / "doc" if full else work
     record, picture = target / "montecarlo.rst", target / "montecarlo.png"
-    source = f"the {len(measured)} mismatch draws of the offset bench at typical"
     write_plot(picture, results)
-    write_record(record, picture, results, source, mean, sigma, args.draws, args.seed, args.workers,
-                 git_commit(), cpu)
+    write_record(record, picture, results, comparisons, sorted(set(points) - set(compared)), sweep_commit,
+                 args.draws, args.seed, args.workers, git_commit(), cpu)
     for corner, result in results.items():
         print(corner, result["summary"])
+    for corner, rows in comparisons.items():
+        print(corner, "sweep points where the codes differ:", sum(row["cause"] is not None for row in rows))
     print(f"wrote {record} and {picture}")
     return 0
 

@@ -1,5 +1,6 @@
 """Records the residual offset over injected offsets across two trim steps, and writes doc/sweep.rst."""
 import argparse
+import csv
 import re
 import subprocess
 import sys
@@ -10,12 +11,14 @@ from ftmeas import records
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "crossings/fieldtrim_crossings.toml"
-CORNERS = (("fast_hot", "ff, 1.32 V, 95 C, res and cap bcs"), ("ss_hot", "ss, 1.08 V, 95 C"))
+CORNERS = (("fast_hot", "ff, 1.32 V, 95 C, res and cap bcs"), ("ss_hot", "ss, 1.08 V, 95 C"),
+           ("slow_cold", "ss, 1.08 V, -40 C, res and cap wcs"))
 TENTHS = 21
 WORKERS = 2
 OUT = ROOT / "build/sweep"
 TABLE = ROOT / "doc/sweep.rst"
 PLOT = ROOT / "doc/sweep.png"
+POINTS = "points.csv"
 POINT = re.compile(r"^sweep offset=(\S+)\s*$")
 
 
@@ -44,7 +47,7 @@ def offsets(step):
 
 
 def point(lines, where):
-    """Injected offset, applied code and residual of one sweep run log."""
+    """Injected offset, applied code, residual and signed band centre (mV) of one sweep run log."""
     offset = None
     for line in lines:
         match = POINT.match(line.strip())
@@ -52,10 +55,13 @@ def point(lines, where):
             offset = records.number(match[1], where)
     found = records.figures(lines, where)
     missing = [name for name, value in (("sweep offset", offset), ("residual_mv", found.get("residual_mv")),
-                                        ("code", found.get("code"))) if value is None]
+                                        ("centre_mv", found.get("centre_mv")), ("code", found.get("code")))
+               if value is None]
     if missing:
         raise records.RecordError(f"{where}: no {', '.join(missing)}")
-    return offset, int(round(found["code"])), found["residual_mv"]
+    if abs(abs(found["centre_mv"]) - found["residual_mv"]) > 1e-3:
+        raise records.RecordError(f"{where}: band centre {found['centre_mv']} mV and residual {found['residual_mv']} mV disagree")
+    return offset, int(round(found["code"])), found["residual_mv"], found["centre_mv"]
 
 
 def points(folder):
@@ -72,7 +78,7 @@ def points(folder):
 def table(corner_points, steps):
     body = []
     for corner, _ in CORNERS:
-        for offset, code, residual in sorted(corner_points.get(corner, [])):
+        for offset, code, residual, _ in sorted(corner_points.get(corner, [])):
             body.append([corner, f"{1e3 * offset:.3f}", f"{offset / steps[corner]:.2f}", str(code), f"{residual:.3f}"])
     if not body:
         raise records.RecordError("no sweep run gave figures")
@@ -88,7 +94,7 @@ def plot(corner_points, steps, path):
     figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=100)
     for corner, _ in CORNERS:
         found = sorted(corner_points.get(corner, []))
-        axes.plot([offset / steps[corner] for offset, _, _ in found], [residual for _, _, residual in found],
+        axes.plot([offset / steps[corner] for offset, *_ in found], [residual for _, _, residual, _ in found],
                   marker="o", markersize=3, label=corner)
     axes.axhline(1.5, color="grey", linestyle="--", linewidth=1)
     axes.set_xlabel("injected offset (trim steps)")
@@ -128,12 +134,51 @@ def document(corner_points, steps, verdicts, failures, commit):
     return "\n".join(text)
 
 
+def write_points(path, corner_points, commit):
+    """Every point for the model's comparison in the residual-over-drawn-offsets record."""
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["corner", "offset_v", "code", "residual_mv", "centre_mv", "commit"])
+        for corner, found in corner_points.items():
+            for offset, code, residual, centre in sorted(found):
+                writer.writerow([corner, f"{offset:.7g}", code, f"{residual:.6g}", f"{centre:.6g}", commit])
+
+
+def read_points(path):
+    """The points that write_points left, as {corner: [(offset, code, residual, centre)]} and the commit."""
+    path = Path(path)
+    if not path.is_file():
+        raise records.RecordError(f"no file {path}: run make sweep first")
+    found, commits = {}, set()
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        needed = {"corner", "offset_v", "code", "residual_mv", "centre_mv", "commit"}
+        if set(reader.fieldnames or []) != needed:
+            raise records.RecordError(f"{path}: columns {reader.fieldnames}, not {sorted(needed)}")
+        for entry in reader:
+            if None in entry or None in entry.values():
+                raise records.RecordError(f"{path}: line {reader.line_num} has the wrong number of fields")
+            where = f"{path}:{reader.line_num}"
+            code = records.number(entry["code"], where)
+            if code != int(code):
+                raise records.RecordError(f"{where}: code {code} is not whole")
+            found.setdefault(entry["corner"], []).append(
+                (records.number(entry["offset_v"], where), int(code), records.number(entry["residual_mv"], where),
+                 records.number(entry["centre_mv"], where)))
+            commits.add(entry["commit"])
+    if not found:
+        raise records.RecordError(f"{path}: no points")
+    if len(commits) != 1:
+        raise records.RecordError(f"{path}: points from commits {sorted(commits)}")
+    return found, commits.pop()
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="make sweep")
     parser.add_argument("--corner", action="append", choices=[corner for corner, _ in CORNERS],
                         help="only this corner; the table then goes to build/sweep")
     parser.add_argument("--tenths", help="only these tenths of a step, with commas between them")
-    parser.add_argument("--workers", type=int, default=WORKERS, choices=(1, 2), help="simulations at once")
+    parser.add_argument("--workers", type=int, default=WORKERS, choices=range(1, 9), help="simulations at once")
     args = parser.parse_args(argv[1:])
     corners = args.corner or [corner for corner, _ in CORNERS]
     tenths = sorted({int(word) for word in args.tenths.split(",")}) if args.tenths else list(range(TENTHS))
@@ -184,6 +229,7 @@ def main(argv):
     try:
         table_path.write_text(document(corner_points, steps, verdicts, failures, commit))
         plot(corner_points, steps, plot_path)
+        write_points(OUT / POINTS, corner_points, commit)
     except records.RecordError as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1

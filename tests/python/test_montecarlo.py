@@ -87,3 +87,32 @@ def test_unfinished_wake_up_fails(tmp_path):
 
 def test_ideal_codes_use_the_array_of_their_sign():
     assert montecarlo.ideal_codes([-4.0e-3, 5.0e-3, 40e-3], FIT) == pytest.approx([2.5, -2.5, -15])
+
+
+# COMPARISON WITH THE SWEEP
+SWEEP_FIT = dict(FIT, offset=-2.4e-3, step_p=1.5e-3, step_n=1.5e-3)
+
+
+def test_agreeing_point_has_no_cause():
+    # -2.4 mV own offset and 1.5 mV injected leave -0.9 mV, cancelled by +0.6 code, so code 1.
+    rows = montecarlo.compare_sweep([(1.5e-3, 1, 0.6, 0.6)], [1], SWEEP_FIT)
+    assert rows[0]["cause"] is None
+    assert rows[0]["unrounded"] == pytest.approx(0.6)
+    assert rows[0]["model_residual_mv"] == pytest.approx(0.6)
+
+
+def test_transistor_miss_is_named_as_the_cause():
+    rows = montecarlo.compare_sweep([(1.5e-3, 2, 2.1, 2.1)], [1], SWEEP_FIT)
+    assert "miss the residual limit" in rows[0]["cause"]
+
+
+def test_rounding_boundary_and_centre_difference_are_given():
+    # The transistors kept code 0 with their band centre at -0.9 mV: their code-0 centre is
+    # -2.4 mV, as the fit's, so the centre difference is zero and the model sits 0.10 code
+    # from its boundary at +0.6.
+    rows = montecarlo.compare_sweep([(1.5e-3, 0, 0.9, -0.9)], [1], SWEEP_FIT)
+    assert "+0.60" in rows[0]["cause"] and "0.10 code" in rows[0]["cause"]
+    assert "+0.000 mV" in rows[0]["cause"]
+    # a sign slip in the transistors' centre moves it by twice the centre
+    rows = montecarlo.compare_sweep([(1.5e-3, 0, 0.9, 0.9)], [1], SWEEP_FIT)
+    assert "-1.800 mV" in rows[0]["cause"]

@@ -104,14 +104,17 @@ def test_offsets_span_two_steps_in_tenths():
 
 
 def test_point_known_answer_and_missing_figures():
-    lines = ["edges rising=1 falling=1 done=1", "residual_mv = 0.62", "sweep offset=-1.5e-03", "code = 2"]
-    assert sweep.point(lines, "log") == (pytest.approx(-1.5e-3), 2, pytest.approx(0.62))
+    lines = ["edges rising=1 falling=1 done=1", "residual_mv = 0.62", "centre_mv = -0.62",
+             "sweep offset=-1.5e-03", "code = 2"]
+    assert sweep.point(lines, "log") == (pytest.approx(-1.5e-3), 2, pytest.approx(0.62), pytest.approx(-0.62))
     with pytest.raises(records.RecordError):
         sweep.point(lines[:2], "log")
     with pytest.raises(records.RecordError):
         sweep.point(["residual_mv = 0.62", "code = 2"], "log")
     with pytest.raises(records.RecordError):
-        sweep.point(["sweep offset=0.1.2", "residual_mv = 0.62", "code = 2"], "log")
+        sweep.point(["sweep offset=0.1.2", "residual_mv = 0.62", "centre_mv = 0.62", "code = 2"], "log")
+    with pytest.raises(records.RecordError, match="disagree"):
+        sweep.point(["sweep offset=0.001", "residual_mv = 0.62", "centre_mv = 0.26", "code = 2"], "log")
 
 
 def test_points_keep_a_failed_run(tmp_path):
@@ -119,17 +122,17 @@ def test_points_keep_a_failed_run(tmp_path):
     bad = tmp_path / "spec/sweep/fast_hot_b/run.log"
     good.parent.mkdir(parents=True)
     bad.parent.mkdir(parents=True)
-    good.write_text("sweep offset=0.002\nresidual_mv = 0.3\ncode = -1\n")
+    good.write_text("sweep offset=0.002\nresidual_mv = 0.3\ncentre_mv = -0.3\ncode = -1\n")
     bad.write_text("timestep too small\n")
     found, failed = sweep.points(tmp_path)
-    assert found == [(pytest.approx(0.002), -1, pytest.approx(0.3))]
+    assert found == [(pytest.approx(0.002), -1, pytest.approx(0.3), pytest.approx(-0.3))]
     assert len(failed) == 1 and "no" in failed[0]
 
 
 def test_points_garbled_offset_is_a_failure(tmp_path):
     log = tmp_path / "spec/sweep/ss_hot_a/run.log"
     log.parent.mkdir(parents=True)
-    log.write_text("sweep offset=0.0o2\nresidual_mv = 0.3\ncode = 1\n")
+    log.write_text("sweep offset=0.0o2\nresidual_mv = 0.3\ncentre_mv = 0.3\ncode = 1\n")
     found, failed = sweep.points(tmp_path)
     assert found == [] and len(failed) == 1 and "not a number" in failed[0]
 
@@ -142,7 +145,7 @@ def test_offsets_follow_the_step():
 
 
 def test_sweep_table_in_steps():
-    text = sweep.table({"fast_hot": [(4.0e-3, 3, 0.5), (2.0e-3, 2, 1.6)]}, {"fast_hot": 2.0e-3})
+    text = sweep.table({"fast_hot": [(4.0e-3, 3, 0.5, 0.5), (2.0e-3, 2, 1.6, -1.6)]}, {"fast_hot": 2.0e-3})
     lines = [line for line in text.splitlines() if line.startswith("fast_hot")]
     assert "1.00" in lines[0] and "1.600" in lines[0]
     assert "2.00" in lines[1] and "0.500" in lines[1]
@@ -217,3 +220,28 @@ def test_crossing_table_lists_taps_and_needs_a_row():
     assert "Propagation delay" in text and "350.20" in text and "100.10" in text
     with pytest.raises(records.RecordError):
         crossings.table({"ss_cold": result({}, {})}, {}, {})
+
+
+def test_points_file_round_trip(tmp_path):
+    found = {"fast_hot": [(1.494e-3, 1, 0.74, -0.74), (0.0, 2, 0.58, 0.58)], "slow_cold": [(0.2e-3, -1, 0.1, 0.1)]}
+    sweep.write_points(tmp_path / "points.csv", found, "abc123")
+    again, commit = sweep.read_points(tmp_path / "points.csv")
+    assert commit == "abc123"
+    assert again["fast_hot"] == [(0.0, 2, 0.58, 0.58), (pytest.approx(1.494e-3), 1, 0.74, -0.74)]
+    assert again["slow_cold"] == [(pytest.approx(0.2e-3), -1, 0.1, 0.1)]
+
+
+def test_points_file_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(records.RecordError, match="make sweep"):
+        sweep.read_points(tmp_path / "points.csv")
+    path = tmp_path / "points.csv"
+    path.write_text("corner,offset_v,code,residual_mv,centre_mv,commit\nfast_hot,0.001,1.5,0.2,0.2,abc\n")
+    with pytest.raises(records.RecordError, match="not whole"):
+        sweep.read_points(path)
+    path.write_text("corner,offset_v,code\nfast_hot,0.001,1\n")
+    with pytest.raises(records.RecordError, match="columns"):
+        sweep.read_points(path)
+    path.write_text("corner,offset_v,code,residual_mv,centre_mv,commit\nfast_hot,0.001,1,0.2,0.2,abc\n"
+                    "fast_hot,0.002,1,0.2,0.2,def\n")
+    with pytest.raises(records.RecordError, match="commits"):
+        sweep.read_points(path)

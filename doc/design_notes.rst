@@ -766,7 +766,7 @@ Routing, antenna and electrical violations are 0. The worst setup slack is the 1
 ``pd`` to ``pdb``. Clocked paths keep 98.2 ns to the output delay. The leakage row takes the fast
 Liberty, which is characterised at -40 C. No Liberty of the kit is characterised at the 95 C of
 the power-down row, and the slow one at 125 C gives 344.1 nW as an upper bound.
-=======
+
 Comparator model
 ----------------
 
@@ -938,8 +938,8 @@ delay deck settles the bias and tap once more. The corner took 212 s, 222 s and 
 Wake-ups with the code-0 band edge at the first decision
 --------------------------------------------------------
 
-No CI bench put a code-0 band edge near the first decision, so a stale first decision (Next
-changes A of the plan) was seen only in two points of the recorded sweep. The marginal bench
+No CI bench put a code-0 band edge near the first decision, so a stale first decision (design
+review, finding 18) was seen only in two points of the recorded sweep. The marginal bench
 (``python/ftmeas/marginal.py``, a command bench) finds both edges of the code-0 band in a short
 search deck first: the chain with the inputs shorted to the SEL 8 tap, code 0 forced and a DC
 sweep of the offset between ``inn`` and the tap, 0.25 mV steps and then 0.02 mV steps from 1 mV

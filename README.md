@@ -240,6 +240,7 @@ make test    # what CI runs: build, measurement tests, signoff run on each confi
 make crossings   # trim, delay and wake benches at the crossing corners, outside CI
 make crossings-mismatch  # range and trim benches with three draws at the crossing corners, outside CI
 make sweep       # residual over injected offsets across two steps at fast_hot and ss 95 C, outside CI
+make drift-draws # drift row and each draw's own offset drift over ten draws at typical, outside CI
 make datasheet   # datasheet tables and trim plot from build/signoff of a finished signoff run
 make montecarlo  # 2000 drawn offsets through the fitted model and the logic at each corner, outside CI
 ```

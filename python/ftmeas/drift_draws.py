@@ -206,7 +206,9 @@ def document(results, failures, commit, core_extracted, draws, workers, cpu_seco
         "",
         "The table gives, for each draw, the kept code whose far-end centre sets the row's figure.",
         "The sum differs from the far-end centre where the kept code's band drifts otherwise than",
-        "the code-0 band.",
+        "the code-0 band. The row's figure can exceed the far-end centre by up to",
+        f"{1e3 * drift.SWEEP_AGREEMENT:.1f} mV, because the bench also ramps through the worst code and "
+        "keeps the larger reading.",
         "",
         records.rst_table(["Draw", "Near end", "Injected", "Code", "Rounding", "Own drift",
                            "Step-ratio term", "Sum", "Far-end centre"], budget),

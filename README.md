@@ -258,6 +258,9 @@ ss, 1.08 V, -40 C stopped in the solver, which the pending list also holds. `mak
 took 10.4 minutes on four workers at a1fabdd, most of it the model bench's three fits, with the
 offset bench's 30 draws kept from a run of the same circuits earlier that day (about 10 minutes
 more). No draw of its 2000 misses 1.5 mV at any corner.
+A smoke run of `make drift-draws` with two draws (`DRIFT_DRAWS_ARGS="--draws 2"`) took 142 s
+and 256 s of CPU with two simulations at 3b2c2d6. A drift run takes about 70 s of CPU and an own
+drift run about 22 s, so the ten draws and the drift bench's nominal run need about 1,000 s.
 
 `bash .ci/run` installs what it uses and runs `make test`.
 

@@ -35,8 +35,11 @@ XRcopy_b sa vss vss rppd w=0.5u l=255u b=0
 * No source resistors here. The difference falls about 25% from -40 C to 95 C while a
 * branch current rises. With a source resistor on this diode alone, da_r moved 68 mV
 * against db_r over the range, and the copy's error moved the step by about 1.6%.
-XMdiff_d da_r da_r vss vss sg13_lv_nmos w=2u l=90u              ; near weak inversion, da_r 27 mV to 50 mV above db_r, 12 mV of it over the range
-XMdiff_c vbu da_r vss vss sg13_lv_nmos w=2u l=90u               ; 1:1 copy into the unit diode, 180 um2 for matching
+* The pair is 45 um long, not 90 um: its gates hold da_r, whose settling after the release of
+* pd was the slowest part of the start. The W/L is unchanged and the copy's mismatch (0.4% at
+* 180 um2) grows to about 0.8%, small beside the 5.2% of the whole step bias.
+XMdiff_d da_r da_r vss vss sg13_lv_nmos w=1u l=45u              ; da_r 41 mV above db_r at fast_hot, 5 mV more than at 2u/90u
+XMdiff_c vbu da_r vss vss sg13_lv_nmos w=1u l=45u               ; 1:1 copy into the unit diode
 
 * UNIT DIODE
 * Four units of the core's source, so each core unit carries a quarter of the difference.
@@ -48,11 +51,39 @@ XMunit_3 vbu vbu vdda vdda sg13_lv_pmos w=1u l=12.5u
 * POWER-DOWN CLAMP
 XMpd_vbu vbu pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u          ; vbu to vdda, every unit off
 
+* START TIMER
+* start is high from the release of pd until the timer crosses the NOR's threshold, about
+* 2 us later. cal never reaches it, so a recalibration finds vbu settled and leaves it alone.
+XMpd_p pdl pdb vdda vdda sg13_lv_pmos w=0.5u l=0.35u           ; static, low leakage
+XMpd_n pdl pdb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMtimer_i timer vbp vdda vdda sg13_lv_pmos w=0.5u l=8u         ; about a sixteenth of a DAC unit
+XCtimer timer vss cap_cmim w=12.5u l=12.5u                     ; 0.23 pF
+XMtimer_r timer pdl vss vss sg13_lv_nmos w=0.3u l=0.13u        ; empties the timer while pd is high
+XMnor_p1 nor_m timer vdda vdda sg13_lv_pmos w=0.5u l=0.35u
+XMnor_p2 start_n pdl nor_m vdda sg13_lv_pmos w=0.5u l=0.35u
+XMnor_n1 start_n timer vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMnor_n2 start_n pdl vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMstartb_p startb start_n vdda vdda sg13_lv_pmos w=0.5u l=0.35u
+XMstartb_n startb start_n vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMstart_p start startb vdda vdda sg13_lv_pmos w=0.5u l=0.35u
+XMstart_n start startb vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* START OF VBU
+* While start is high, vbu gets six more copies of the difference current and six more
+* diode units' worth of PMOS, so it slews and settles about seven times faster toward the
+* same level. The shorter devices land it within a few per cent, and the rest settles with
+* the diode's own time constant (about 1.7 us) before the first decision.
+XMboost nb1 da_r vss vss sg13_lv_nmos w=1u l=7.5u              ; six copies of the difference
+XMboost_s1 vbu start nb2 vss sg13_lv_nmos w=0.5u l=0.13u       ; two in series, 0.27 nA off at fast_hot
+XMboost_s2 nb2 start nb1 vss sg13_lv_nmos w=0.5u l=0.13u
+XMlevel nlevel vbu vdda vdda sg13_lv_pmos w=10u l=6.25u        ; W/L of 20 units, set so fast_hot and ss, 95 C land on either side
+XMlevel_s vbu startb nlevel vdda sg13_lv_pmos w=0.5u l=0.5u    ; on the drain side, where its drop moves no level; 0.29 nA off at fast_hot
+
 * WIRE ESTIMATES
 Cw_vbu vbu vss 30f
 Cw_gb gb vss 3f
 Cw_ga ga vss 3f
 Cw_rcommon rcommon vss 3f
-Cw_da_r da_r vss 10f                                            ; runs along both 90 um difference devices
+Cw_da_r da_r vss 10f                                            ; runs along both difference devices
 Cw_db_r db_r vss 3f
 .ends ft_step

@@ -934,3 +934,160 @@ bench, one corner a core) every fitted parameter and figure came out as in the C
 steps. The band and delay runs took 75.5 s, 81.7 s and 70.6 s of ngspice CPU at typical,
 slow_cold and fast_hot, against 65.4 s, 71.2 s and 76.8 s in one deck in that CI run, because the
 delay deck settles the bias and tap once more. The corner took 212 s, 222 s and 215 s in all.
+
+Start of the trim bias
+----------------------
+
+The calibration logic takes its scan direction from ``out`` sampled at clock edge 7, 7 us after
+the release of ``pd``. At commit 92eda21 ``vbu`` was still far from its settled value at that
+time, so the unit currents, and with them the code-0 band, were still moving. While the units
+come up the band moves by about a third of a step, and a part whose band edge lies near code 0
+flips after the sample. The scan then runs the wrong way and the kept code lands 1.4 steps off.
+The sweep's two misses (2.08 mV at fast_hot with one step injected, 2.42 mV at ss, 1.08 V, 95 C
+with half a step) are such parts.
+
+We read the waveforms of the start bench below at fast_hot with the old ft_step (release at
+2 us). ``vbp``, ``vbpc`` and ``tap`` were settled within about 1 us. Two nodes of ft_step were
+slow, one behind the other:
+
+- ``da_r`` starts from 0 V and is charged by the difference current of about 0.3 uA. It carried
+  the gates of the two 2u/90u difference devices and reached 0.416 V at 5 us after the release,
+  0.422 V at 7 us and 0.4236 V settled. At 7 us it was still 1.5 mV low, a few per cent of the
+  difference current.
+- ``vbu`` starts from ``vdda`` and holds about 4.4 pF of unit-source and keeper gates. It stayed
+  at ``vdda`` until ``da_r`` passed about 0.35 V, fell from 1.03 V at 5 us to 0.966 V at 7 us,
+  and settled at 0.938 V. The probe unit then carried 52.0 nA against 72.5 nA settled.
+
+The fix has two parts, both in ft_step:
+
+- The difference pair is 1u/45u instead of 2u/90u. The W/L is the same and the gate area on
+  ``da_r`` is a quarter, so ``da_r`` now settles within about 1.5 us. The pair's share of the
+  step bias's mismatch grows from about 0.4% to about 0.8% (note Step bias mismatch), against
+  5.2% in all. ``da_r`` sits 5 mV higher at fast_hot (41 mV above ``db_r`` instead of 36 mV).
+- A start pulse (``start``) runs for about 2 us from the release of ``pd``. A 0.23 pF cap_cmim
+  is charged by a sixteenth of a DAC unit on ``vbp`` and ends the pulse through a NOR with the
+  local power-down. The pulse is made from ``pdb`` alone, so ``cal`` never fires it and a
+  recalibration leaves a settled ``vbu`` alone. While it is high, ``vbu`` gets six more copies
+  of the difference current (1u/7.5u on ``da_r``) and a PMOS of the W/L of 20 units, so the node
+  slews and settles about seven times faster toward nearly the same level. The shorter devices
+  land it within a few per cent, and the rest settles with the diode's own time constant of
+  about 1.7 us before the sample. The W/L of the PMOS was set so that fast_hot lands slightly
+  above and ss, 1.08 V, 95 C slightly below the settled current (11u gave -0.65% at ss, 95 C, and 13.5u gave -0.78% at fast_hot).
+
+A pull-down that runs for a fixed time leaves ``vbu`` wherever it happens to be at the end, and
+the settled ``vbu`` lies between 0.51 V and 0.94 V over the corners. The boost lands by a ratio
+of device sizes instead, so it follows the corner. The pulse ends about 5 us before the sample,
+so that the diode's own settling has time to take out the few per cent that the ratio leaves.
+
+Every new device on ``vbu`` is off with a reverse or zero gate drive once the pulse has ended.
+From an operating point at fast_hot with ``vbu`` at 0.938 V (a scratch deck beside the benches,
+not a sign-off run), the two series switches of the boost leak 0.27 nA out of ``vbu``, and the
+PMOS switch of the level device leaks 0.29 nA into it. An NMOS of 1u/0.5u with its gate at 0 V
+on the same node leaks 15.5 nA in the same deck.
+
+The start bench (``benches/start.sp``) releases ``pd`` at 2 us with the bias reference switched
+on at the release, at SEL 8, code 0 and ``cal`` high, with no logic. A probe unit (1u/12.5u PMOS,
+source on ``vdda``, gate on the chain's ``vbu``, drain held 0.4 V below ``vdda``) stands for every
+unit. Each unit source, keeper and the hysteresis unit in the core is a 12.5 um long PMOS with its
+source on ``vdda`` and its gate on ``vbu``, so its current moves by the same fraction as the
+probe's. The probe adds about 2% to the gate capacitance on ``vbu``, which makes the bench
+slightly pessimistic. ``error_pct`` is the largest error of the probe current from the sample at
+9 us to the end of the run at 44 us, against its value at 44 us. The bench checks that the run
+is long enough. If ``vbp``, ``vbpc``, ``vbu`` or ``tap`` moved more than 0.1 mV, or the probe
+current more than 0.05%, over the last 10 us, it prints 100%. It also prints each of these nodes
+at the sample and settled.
+
+The table gives the unit-current error at the sample in per cent of the settled value, from the
+start bench on the extracted core, nominal draw, with ``signoff sim`` (before at 92eda21 with the
+start bench added, after at b71597f). The ``vbu`` columns and the CPU time, which is that of the
+whole ``signoff sim`` command from GNU time, are from the run after the change.
+
+==========================  ========  =======  ==================  ==================  ==========
+Corner                      Before    After    vbu at 9 us (V)     vbu settled (V)     CPU (s)
+==========================  ========  =======  ==================  ==================  ==========
+typical                     17.0      0.12     0.7148              0.7149              17.0
+slow_cold                   5.2       0.07     0.5107              0.5106              14.4
+fast_hot                    28.3      0.46     0.9377              0.9381              16.2
+ss, 1.08 V, -40 C           7.5       0.09     0.5193              0.5192              15.8
+ff, 1.32 V, -40 C           5.0       0.14     0.8562              0.8563              19.3
+ss, 1.08 V, 95 C            36.9      0.22     0.5883              0.5881              17.0
+ff, 1.08 V, 95 C            25.2      0.32     0.6897              0.6900              16.5
+tt, res and cap wcs         13.1      0.14     0.7054              0.7055              17.1
+tt, res and cap bcs         22.2      0.05     0.7249              0.7250              17.7
+==========================  ========  =======  ==================  ==================  ==========
+
+Before the change ``vbu`` at 9 us was 0.730, 0.514, 0.966, 0.524, 0.860, 0.627, 0.716, 0.717 and
+0.744 V in the same order. ``vbp``, ``vbpc`` and ``tap`` lay within 0.18 mV of their settled
+values at 9 us before the change (``tap`` the most, ss, 1.08 V, 95 C) and within 0.002 mV after
+it, at every corner. The bench costs 14 s to 19 s of CPU a corner, about 50 s for the three corners of CI.
+
+The other rows that the change could move, from the extracted core with ``signoff sim`` on one
+core, before at 92eda21 and after at b71597f. Where no run before is listed, the figure before is
+from the CI run of 688f573, whose circuits are those of 92eda21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Before
+     - After
+     - CPU after (s)
+   * - drift
+     - typical
+     - drift 1.010 mV, step ratio 0.9971 (73 s)
+     - drift 1.028 mV, step ratio 0.9990
+     - 99
+   * - drift
+     - slow_cold
+     - drift 0.372 mV, step ratio 0.9922 (79 s)
+     - drift 0.241 mV, step ratio 0.9939
+     - 111
+   * - drift
+     - fast_hot
+     - drift 0.887 mV, step ratio 1.0032 (71 s)
+     - drift 0.895 mV, step ratio 1.0045
+     - 83
+   * - wake
+     - typical
+     - supply 29.57 uA
+     - supply 29.55 uA, wake-ups 21.0, 21.0 and 32.0 us (codes 1, 1, 12)
+     - 415
+   * - wake
+     - fast_hot
+     - power-down 64.4 nA, longest wake-up 34.0 us
+     - power-down 67.4 nA, wake-ups 22.0, 22.0 and 34.0 us (codes 2, 2, 14)
+     - 409
+   * - trim
+     - fast_hot
+     - step 1.484 to 1.530 mV, range 22.30 and 22.52 mV, hysteresis 1.025 steps
+     - step 1.485 to 1.532 mV, range 22.33 and 22.54 mV, hysteresis 1.025 steps, no kick flip
+     - 433
+   * - trim
+     - slow_cold
+     - step 1.807 to 1.978 mV, range 27.96 and 28.24 mV
+     - step 1.801 to 1.960 mV, range 27.68 and 27.96 mV, hysteresis 1.027 steps, no kick flip
+     - 487
+   * - range, 3 draws
+     - fast_hot
+     - 20.87 to 21.38 mV at +15, 21.34 to 22.19 mV at -15
+     - 20.88 to 21.63 mV at +15, 21.26 to 22.03 mV at -15
+     - 137
+   * - sweep, one step
+     - fast_hot
+     - code 2, 2.08 mV (sweep record, 3a0fa52)
+     - code 1, 0.592 mV
+     - 149
+   * - sweep, half a step
+     - ss, 1.08 V, 95 C
+     - code 2, 2.42 mV (sweep record, 3a0fa52)
+     - code 1, 0.702 mV
+     - 140
+
+The step at slow_cold is about 1% smaller, from the narrower difference pair, and the step ratio
+stays within 0.994 to 1.005. The power-down current rises 3.0 nA at fast_hot from the leakage of
+the timer's inverters and NOR. The mismatch draws of the range rows are new parts, because the
+difference pair changed size. The two former sweep misses now keep the code of their neighbours.
+The whole ``make sweep`` was not run again. The drift runs after the change took 15% to 40% more
+CPU than those before, on a shared machine, and we did not trace how much of it comes from the
+new devices.

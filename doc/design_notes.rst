@@ -1021,6 +1021,12 @@ Before the change ``vbu`` at 9 us was 0.730, 0.514, 0.966, 0.524, 0.860, 0.627, 
 values at 9 us before the change (``tap`` the most, ss, 1.08 V, 95 C) and within 0.002 mV after
 it, at every corner. The bench costs 14 s to 19 s of CPU a corner, about 50 s for the three corners of CI.
 
+The boost rests on the match of small devices (the 1u/7.5u copy above all), so we also ran the
+start bench with five fixed-seed mismatch draws at fast_hot, ss, 1.08 V, 95 C and ff, 1.08 V,
+95 C, through a scratch configuration that added a sampled row. The error at the sample was
+0.32% to 0.51%, 0.18% to 0.42% and 0.18% to 0.37% (153 s of CPU for the last two corners). No
+row with draws was added to the configuration.
+
 The other rows that the change could move, from the extracted core with ``signoff sim`` on one
 core, before at 92eda21 and after at b71597f. Where no run before is listed, the figure before is
 from the CI run of 688f573, whose circuits are those of 92eda21.

@@ -97,7 +97,7 @@ caught by LVS, and `ft_core.area_um2` is 24,724.
 | ft_bias | wide-swing NMOS cascode input from `ibias`, PMOS reference diode and cascode bias, power-down switches and clamps | vdda vss ibias pd pdb vbp vbpc |
 | ft_dac | 10 uA PMOS cascode source, 21-unit rppd string, 16:1 transmission-gate tree on `sel` | vdda vss vbp vbpc pdb sel0 sel1 sel2 sel3 tap |
 | ft_sense | Rsense of six string units, Rf and cap_cmim Cf low-pass | ipd sense vss |
-| ft_step | replica of the input pair at its current density, driven by one DAC unit current through rppd and rhigh; degenerated subtracting mirror; diode of four unit sources that sets `vbu` | vdda vss vbp vbpc pdb vbu |
+| ft_step | replica of the input pair at its current density, driven by one DAC unit current through rppd and rhigh; degenerated subtracting mirror; diode of four unit sources that sets `vbu`; a 2 us start pulse on the release of `pd` that adds six copies of the difference current and the matching diode width to `vbu` | vdda vss vbp vbpc pdb vbu |
 | ft_core | input switch, PMOS pair, NMOS diode and cross-coupled loads, 15 steered trim units a side on `vbu`, one hysteresis unit switched by `dec` through a Schmitt trigger; drawn by `layout/ft_core.py` | vdda vss vbp vbu sense tap inn cal calb trim_p0..3 trim_n0..3 dec da db |
 | ft_out | cascoded NMOS copies of the loads, PMOS folding mirror, two inverters, power-down clamp | vdda vss pdb da db out |
 | ft_chain | bias, DAC, step bias, core and output stage, `out` fed back to `dec` | vdda vss ibias pd pdb sel0..3 sense inn cal calb trim_p0..3 trim_n0..3 out tap |
@@ -115,7 +115,9 @@ The trim step is a unit current over the pair's gm. ft_step makes the unit curre
 pair's gm: a replica of the pair, unbalanced by a small voltage from one DAC unit current through
 rppd with 10% rhigh in series, gives a difference current that sets `vbu` for every unit source,
 keeper and the hysteresis unit. The step then stays within 1% from -40 C to 95 C, so a code set
-by a cold calibration still fits when the die is hot.
+by a cold calibration still fits when the die is hot. After the release of `pd` a short start
+pulse in ft_step speeds `vbu` up by a ratio of device sizes, so every unit current is within 1%
+of its settled value when the first decision is sampled 7 us later (start bench).
 
 ## Layout
 

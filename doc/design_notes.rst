@@ -1027,6 +1027,12 @@ start bench with five fixed-seed mismatch draws at fast_hot, ss, 1.08 V, 95 C an
 0.32% to 0.51%, 0.18% to 0.42% and 0.18% to 0.37% (153 s of CPU for the last two corners). No
 row with draws was added to the configuration.
 
+A planted fault (``step_start_timer_short``) draws the timer's capacitor 1.25 um long instead
+of 12.5 um. The pulse then ends 0.55 us after the release at fast_hot instead of 1.9 us, and the
+start row reads 11.7%, 6.7% and 2.2% at fast_hot, typical and slow_cold (41 s of CPU for the
+three, at 8106572 with the patch applied by hand). The pulse is 1.9 us long at fast_hot and
+2.4 us at slow_cold and at ss, 1.08 V, 95 C.
+
 The other rows that the change could move, from the extracted core with ``signoff sim`` on one
 core, before at 92eda21 and after at b71597f. Where no run before is listed, the figure before is
 from the CI run of 688f573, whose circuits are those of 92eda21.

@@ -1070,6 +1070,17 @@ from the CI run of 688f573, whose circuits are those of 92eda21.
      - power-down 64.4 nA, longest wake-up 34.0 us
      - power-down 67.4 nA, wake-ups 22.0, 22.0 and 34.0 us (codes 2, 2, 14)
      - 409
+   * - wake
+     - slow_cold
+     - not run
+     - decides both sides, wake-ups 21.0, 21.0 and 31.0 us (codes 1, 1, 11), supply 30.21 uA,
+       power-down 0.52 nA
+     - 403
+   * - inject
+     - slow_cold
+     - 0.506 mV at +8 mV, 0.265 mV at -8 mV
+     - 0.571 mV at +8 mV (code -3), 0.335 mV at -8 mV (code 5)
+     - 303
    * - trim
      - fast_hot
      - step 1.484 to 1.530 mV, range 22.30 and 22.52 mV, hysteresis 1.025 steps
@@ -1097,7 +1108,8 @@ from the CI run of 688f573, whose circuits are those of 92eda21.
      - 140
 
 The step at slow_cold is about 1% smaller, from the narrower difference pair, and the step ratio
-stays within 0.994 to 1.005. The power-down current rises 3.0 nA at fast_hot from the leakage of
+stays within 0.994 to 1.005. The injected-offset residuals at slow_cold grow by 0.07 mV each, as
+the rounding of the kept code falls a little differently with that step. The power-down current rises 3.0 nA at fast_hot from the leakage of
 the timer's inverters and NOR. The mismatch draws of the range rows are new parts, because the
 difference pair changed size. The two former sweep misses now keep the code of their neighbours.
 The whole ``make sweep`` was not run again. The drift runs after the change took 15% to 40% more

@@ -103,7 +103,8 @@ Unequal scan lag under an overdrive-dependent delay
 The first code past a trip point can have almost no overdrive, so its decision can take longer
 than one clock period even when the comparator meets 0.8 us at one step. One scan then lags a
 cycle more than the other, and the trim ends up to 0.8 code off. The logic bench keeps these
-cases and counts them. The fix is open.
+cases and counts them. The transistors' own delay law keeps the search clear of this case (see
+Decision delay at small overdrive), so the search was not changed.
 
 Rounding fault hidden by the centre check
 -----------------------------------------

@@ -114,14 +114,19 @@ Second review
        decision delay that grows as the overdrive shrinks one scan can lag a cycle more than the
        other. Balance 5.1 codes gives trim 6 instead of 5.
      - major
-     - Still open, and listed. The logic bench now drives the logic with two delay laws that
-       follow the overdrive. Under the review's law (0.7 us at one step, 1.1 us at 0.4 step) 62 of
-       1023 cases end more than 0.71 code off, and they stay counted as a listed miss. The
-       transistor comparator is faster, because its band is switched by its own output (at most
-       93 ns at one step and 340 ns at 0.03 step at every corner on the extracted core), and a
-       law above that passes.
+     - Shown not to arise on the transistors, so the search is unchanged. The logic gives the
+       comparator about 900 ns of each period. The delay bench gives at most 92.6 ns at one
+       step and 340 ns at 0.03 step (fast_hot, extracted core, circuits of 92eda21), and at
+       fast_hot 445 ns at 0.003 step and 463 ns at 0.0003 step. A logarithmic law through the
+       first two points grows at most 70.6 ns a factor of e, so a decision reaches 900 ns only
+       within about 1e-5 step (15 nV) of a trip point. The review's law (0.7 us at one step,
+       1.1 us at 0.4 step) is 7.6 times slower at one step than the slowest corner. Its 62 of
+       the bench's cases that end more than 0.71 code off stay counted as a listed miss.
+       Noise that close to a trip point was not estimated.
      - Logic bench (``logic_bench`` and ``review_law_failures``); project row ``decision_step``;
-       the delay bench prints ``delay_small_ns`` at 0.03 step; rows ``residual_offset``.
+       the delay bench prints ``delay_small_ns`` at 0.03 step; rows ``residual_offset``. The
+       delay bench at the three corners and its deck at 0.003 and 0.0003 step at fast_hot
+       (design notes, Decision delay at small overdrive).
    * - 3
      - ``done`` rose with the fall of ``cal``, so ``out`` still held the calibration result for
        up to one decision after ``done``.

@@ -119,7 +119,7 @@ Second review
        step and 340 ns at 0.03 step (fast_hot, extracted core, circuits of 92eda21), and at
        fast_hot 445 ns at 0.003 step and 463 ns at 0.0003 step. A logarithmic law through the
        first two points grows at most 70.6 ns a factor of e, so a decision reaches 900 ns only
-       within about 1e-5 step (15 nV) of a trip point. The review's law (0.7 us at one step,
+       within about 1e-5 step (about 16 nV) of a trip point. The review's law (0.7 us at one step,
        1.1 us at 0.4 step) is 7.6 times slower at one step than the slowest corner. Its 62 of
        the bench's cases that end more than 0.71 code off stay counted as a listed miss.
        Noise that close to a trip point was not estimated.

@@ -189,8 +189,10 @@ def main(argv):
     commit = records.commit(ROOT)
 
     # STEP AT EACH CORNER
+    # The nominal draw gives the step. Without --samples 0 the crossing configuration's mismatch
+    # rows would run the trim bench three more times at each corner.
     with ThreadPoolExecutor(args.workers) as pool:
-        list(pool.map(lambda corner: signoff(["trim", "--corner", corner], OUT / f"trim_{corner}"), corners))
+        list(pool.map(lambda corner: signoff(["trim", "--corner", corner, "--samples", "0"], OUT / f"trim_{corner}"), corners))
     steps, failures = {}, []
     for corner in corners:
         try:

@@ -85,6 +85,16 @@ foreach sel 0 15
 
     if mag eq 0
       set centre0 = "$&centre"
+*     Headroom at the rising trip, where fold sits at the first inverter's threshold
+      let vsd_a = v(xdut.xcore.common) - v(xdut.da)
+      let vsd_b = v(xdut.xcore.common) - v(xdut.db)
+      let vds_fold = v(xdut.xout.fold) - v(xdut.xout.na)
+      let vds_mirror = v(xdut.xout.mirror) - v(xdut.xout.nb)
+      meas tran pair_a find vsd_a when v(out)=$vhalf rise=1
+      meas tran pair_b find vsd_b when v(out)=$vhalf rise=1
+      meas tran fold find vds_fold when v(out)=$vhalf rise=1
+      meas tran mirror find vds_mirror when v(out)=$vhalf rise=1
+      echo "headroom sel=$sel pair_a=$&pair_a pair_b=$&pair_b fold=$&fold mirror=$&mirror"
       let x = up - down
       set hyst = "$&x"
     end

@@ -104,7 +104,7 @@ def track(net, y, x_from, x_to):
 
 # Supplies and biases stand between the nets that swing (out, the hysteresis gate and
 # the controls) and the decision nodes and inputs, in the spine and in every channel.
-QUIET = ["vdda", "vss", "vbp", "vbu"]
+QUIET = ["vdda", "vss", "vbp", "vbu", "vbs"]
 SENSITIVE = ["sense", "tap", "inp", "inn", "common", "da", "db"]
 
 
@@ -372,6 +372,7 @@ switch_p = Row("pmos", "vdda")
 switch_p.add(1, 0.13, 1, ["sense", "inp"], "cal")
 switch_p.add(1, 0.13, 1, ["tap", "inp"], "calb")
 switch_p.add(12, 2, 6, ["vdda", "common", "vdda", "common", "vdda", "common", "vdda"], "vbp", space=2.0)
+switch_p.add(2, 2, 1, ["vdda", "vbs"], "vbp")
 
 switch_n = Row("nmos", "vss", ring=True)
 switch_n.add(1, 0.13, 1, ["sense", "inp"], "calb")
@@ -388,12 +389,21 @@ for bit in BITS[:8]:
 # LOADS
 # Diodes and cross-coupled devices alternate a, b, a, b between shorted dummies.
 load_row = Row("nmos", "vss", ring=True)
-load_row.add(3, 1, 1, ["vss", "vss"], "vss")
-load_row.add(3, 1, 1, ["vss", "da"], "da")
-load_row.add(2, 1, 1, ["vss", "db"], "da")
-load_row.add(2, 1, 1, ["vss", "da"], "db")
-load_row.add(3, 1, 1, ["vss", "db"], "db")
-load_row.add(3, 1, 1, ["vss", "vss"], "vss")
+load_row.add(4.5, 4.5, 1, ["vss", "vss"], "vss")
+load_row.add(4.5, 4.5, 1, ["vss", "da"], "da")
+load_row.add(3, 4.5, 1, ["vss", "db"], "da")
+load_row.add(3, 4.5, 1, ["vss", "da"], "db")
+load_row.add(4.5, 4.5, 1, ["vss", "db"], "db")
+load_row.add(4.5, 4.5, 1, ["vss", "vss"], "vss")
+
+# SINKS
+# The bias diode stands between the two sinks, with a shorted dummy at each end.
+sink_row = Row("nmos", "vss", ring=True)
+sink_row.add(3, 12, 1, ["vss", "vss"], "vss")
+sink_row.add(6, 12, 1, ["vss", "da"], "vbs")
+sink_row.add(3, 12, 1, ["vss", "vbs"], "vbs")
+sink_row.add(6, 12, 1, ["vss", "db"], "vbs")
+sink_row.add(3, 12, 1, ["vss", "vss"], "vss")
 
 # INPUT PAIR
 # Common-centroid quad: each input device is two 4 um fingers on a diagonal, in one
@@ -412,7 +422,7 @@ for strips, gate in ((["common"] * 2, "common"), (["common", "db"], "inn"),
 # dec, bar_h and hold_h take the first spine lines, next to the array, so no row track
 # crosses them. The Schmitt rows stand side by side at the top, and these lines cross
 # only static bit lines and vss on their way down to the hysteresis unit.
-rows = [schmitt_p, schmitt_n, switch_p, switch_n, buffer_p, buffer_n, load_row, pair_top, pair_low]
+rows = [schmitt_p, schmitt_n, switch_p, switch_n, buffer_p, buffer_n, sink_row, load_row, pair_top, pair_low]
 regions = [{net for net, *_ in tracks}, *[set(row.nets()) for row in rows]]
 spine_nets = sorted({net for region in regions for net in region
                      if net != "vbu" and (net in PORTS or sum(net in region for region in regions) > 1)},

@@ -108,7 +108,7 @@ def wake_log(lines, where):
 def band_centres(lines, where):
     """Band centre in mV against trim code, by sel, from the trim bench's trip records."""
     try:
-        trips, _ = trim.parse(lines)
+        trips, _, _ = trim.parse(lines)
     except trim.TripError as error:
         raise DatasheetError(f"{where}: {error}") from None
     if not trips:

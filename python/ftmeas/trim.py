@@ -1,10 +1,12 @@
 """Trim-bench figures from the trip points that benches/trim.sp prints."""
+import math
 import re
 import sys
 from pathlib import Path
 
 TRIP = re.compile(r"^trip sel=(\d+) code=(-?\d+) up=(\S+) down=(\S+)\s*$")
 KICK = re.compile(r"^kick case=(\w+) flips=(\S+)\s*$")
+HEADROOM = re.compile(r"^headroom sel=(\d+) pair_a=(\S+) pair_b=(\S+) fold=(\S+) mirror=(\S+)\s*$")
 CARRY_CODES = (0, 1, 2, 3, 4, 7, 8, 15)
 
 
@@ -15,6 +17,7 @@ class TripError(ValueError):
 def parse(lines):
     trips = {}
     kicks = {}
+    headroom = {}
     for number, line in enumerate(lines, 1):
         text = line.strip()
         if text.startswith("trip "):
@@ -38,10 +41,21 @@ def parse(lines):
             except ValueError:
                 raise TripError(f"line {number}: kick count is not a number: {text!r}")
             kicks[match[1]] = flips
-    return trips, kicks
+        elif text.startswith("headroom "):
+            match = HEADROOM.match(text)
+            if not match:
+                raise TripError(f"line {number}: cannot read headroom record: {text!r}")
+            try:
+                values = tuple(float(match[index]) for index in range(2, 6))
+            except ValueError:
+                raise TripError(f"line {number}: headroom is not a number: {text!r}")
+            if not all(math.isfinite(value) for value in values):
+                raise TripError(f"line {number}: headroom is not a number: {text!r}")
+            headroom[int(match[1])] = values
+    return trips, kicks, headroom
 
 
-def figures(trips, kicks):
+def figures(trips, kicks, headroom):
     """Worst-case trim figures in mV over every sel; raises on a missing code."""
     sels = sorted({sel for sel, _ in trips})
     if not sels:
@@ -50,7 +64,13 @@ def figures(trips, kicks):
         raise TripError("no kick records")
     codes = sorted({c for c in CARRY_CODES} | {-c for c in CARRY_CODES})
     ranges_pos, ranges_neg, steps, hysteresis = [], [], [], []
+    pair, cascode = [], []
     for sel in sels:
+        if sel not in headroom:
+            raise TripError(f"sel {sel}: no headroom record")
+        pair_a, pair_b, fold, mirror = headroom[sel]
+        pair.extend((pair_a, pair_b))
+        cascode.extend((fold, mirror))
         missing = [c for c in codes if (sel, c) not in trips]
         if missing:
             raise TripError(f"sel {sel}: no trip point at codes {missing}")
@@ -72,6 +92,8 @@ def figures(trips, kicks):
         "step_min_mv": 1e3 * min(steps),
         "hysteresis_steps": worst_hysteresis,
         "kick_flips": sum(kicks.values()),
+        "pair_vsd_min_mv": 1e3 * min(pair),
+        "cascode_vds_min_mv": 1e3 * min(cascode),
     }
 
 
@@ -84,8 +106,7 @@ def main(argv):
         print(f"trim.py: no file {path}", file=sys.stderr)
         return 1
     try:
-        trips, kicks = parse(path.read_text().splitlines())
-        result = figures(trips, kicks)
+        result = figures(*parse(path.read_text().splitlines()))
     except TripError as error:
         print(f"trim.py: {error}", file=sys.stderr)
         return 1

@@ -20,8 +20,14 @@ def records(step=1.7e-3, offset=0.4e-3, hysteresis=1.0, sel=0, bend=None):
     return lines
 
 
+def headroom(sel=0, pair_a=0.30, pair_b=0.31, fold=0.15, mirror=0.18):
+    return f"headroom sel={sel} pair_a={pair_a} pair_b={pair_b} fold={fold} mirror={mirror}"
+
+
 def run(lines):
-    return trim.figures(*trim.parse(lines + ["kick case=carry7 flips=0"]))
+    sels = sorted({int(line.split()[1][4:]) for line in lines if line.startswith("trip ")})
+    extra = [headroom(sel) for sel in sels if not any(line.startswith(f"headroom sel={sel} ") for line in lines)]
+    return trim.figures(*trim.parse(lines + extra + ["kick case=carry7 flips=0"]))
 
 
 def test_linear_trim_known_answer():
@@ -66,8 +72,36 @@ def test_wrong_trim_sign_fails():
 
 
 def test_kick_flips_are_summed():
-    lines = records() + ["kick case=carry7 flips=1", "kick case=carryminus7 flips=1"]
+    lines = records() + [headroom(), "kick case=carry7 flips=1", "kick case=carryminus7 flips=1"]
     assert trim.figures(*trim.parse(lines))["kick_flips"] == 2
+
+
+def test_headroom_known_answer():
+    result = run(records() + [headroom(pair_a=0.29, pair_b=0.31, fold=0.14, mirror=0.18)])
+    assert result["pair_vsd_min_mv"] == pytest.approx(290, abs=1e-6)
+    assert result["cascode_vds_min_mv"] == pytest.approx(140, abs=1e-6)
+
+
+def test_headroom_worst_in_both_orders():
+    low = [headroom(sel=0, pair_a=0.31, pair_b=0.28, fold=0.30, mirror=0.19)]
+    high = [headroom(sel=15, pair_a=0.55, pair_b=0.56, fold=0.12, mirror=0.19)]
+    lines = records(sel=0) + records(sel=15)
+    for extra in (low + high, high + low):
+        result = run(lines + extra)
+        assert result["pair_vsd_min_mv"] == pytest.approx(280, abs=1e-6)
+        assert result["cascode_vds_min_mv"] == pytest.approx(120, abs=1e-6)
+
+
+def test_missing_headroom_fails():
+    lines = records(sel=0) + records(sel=15) + [headroom(sel=0), "kick case=carry7 flips=0"]
+    with pytest.raises(trim.TripError, match="sel 15: no headroom"):
+        trim.figures(*trim.parse(lines))
+
+
+def test_garbled_headroom_fails():
+    for bad in ({"fold": "nan mV"}, {"mirror": "nan"}, {"pair_b": "0.3x"}):
+        with pytest.raises(trim.TripError, match="headroom"):
+            run(records() + [headroom(**bad)])
 
 
 def test_missing_code_fails():
@@ -94,8 +128,9 @@ def test_missing_file_fails(tmp_path):
 
 def test_main_prints_figures(tmp_path, capsys):
     log = tmp_path / "run.log"
-    log.write_text("\n".join(records() + ["kick case=carry7 flips=0"]) + "\n")
+    log.write_text("\n".join(records() + [headroom(), "kick case=carry7 flips=0"]) + "\n")
     assert trim.main(["trim.py", str(log)]) == 0
     out = capsys.readouterr().out
     assert "range_pos_mv = 25.5" in out
     assert "kick_flips = 0" in out
+    assert "pair_vsd_min_mv = 300" in out

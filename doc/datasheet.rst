@@ -13,8 +13,9 @@ The photodiode current develops the sense level across Rsense, and an rppd and c
 filters it. The threshold is a tap of a 21-unit rppd string fed by a 10 uA cascode source. Rsense
 is six units of the same string, so the trip photocurrent is ``I_dac * (6 + k) / 6`` on tap k and
 does not follow the sheet resistance. The preamplifier is a PMOS pair with NMOS diode loads and
-cross-coupled loads at two thirds of the diodes, followed by a folding output stage and two
-inverters.
+cross-coupled loads at two thirds of the diodes. Current sinks beside the loads take two thirds
+of the pair current, so the loads keep their gate voltage at a third of the gm and their
+mismatch adds less offset drift. A folding output stage and two inverters follow.
 
 The trim is a signed code from -15 to +15. Each code step steers one more unit current into the
 trim transistor beside one input device. The unit current is set by a replica of the pair, so the

@@ -1,8 +1,8 @@
-.PHONY: crossings crossings-mismatch sweep datasheet
+.PHONY: crossings crossings-mismatch sweep drift-draws datasheet
 
 # RECORDS OUTSIDE CI
-# A smoke run takes CROSSINGS_ARGS="--corner ss_cold" or SWEEP_ARGS="--corner fast_hot --tenths 0,5" and
-# writes its table under build/ instead of doc/.
+# A smoke run takes CROSSINGS_ARGS="--corner ss_cold", SWEEP_ARGS="--corner fast_hot --tenths 0,5" or
+# DRIFT_ARGS="--samples 1" and writes its table under build/ instead of doc/.
 crossings: build
 	PYTHONPATH=python $(PYTHON) -m ftmeas.crossings $(CROSSINGS_ARGS)
 
@@ -11,6 +11,10 @@ crossings-mismatch: build
 
 sweep: build
 	PYTHONPATH=python $(PYTHON) -m ftmeas.sweep $(SWEEP_ARGS)
+
+# Ten drift draws at typical, about 100 s of CPU each
+drift-draws: build
+	PYTHONPATH=python $(PYTHON) -m ftmeas.drift_draws $(DRIFT_ARGS)
 
 # DATASHEET
 # Tables and trim plot from a finished signoff run. DATASHEET_COMMIT must name the commit

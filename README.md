@@ -98,7 +98,7 @@ caught by LVS, and `ft_core.area_um2` is 24,724.
 | ft_dac | 10 uA PMOS cascode source, 21-unit rppd string, 16:1 transmission-gate tree on `sel` | vdda vss vbp vbpc pdb sel0 sel1 sel2 sel3 tap |
 | ft_sense | Rsense of six string units, Rf and cap_cmim Cf low-pass | ipd sense vss |
 | ft_step | replica of the input pair at its current density, driven by one DAC unit current through rppd and rhigh; degenerated subtracting mirror; diode of four unit sources that sets `vbu` | vdda vss vbp vbpc pdb vbu |
-| ft_core | input switch, PMOS pair, NMOS diode and cross-coupled loads, 15 steered trim units a side on `vbu`, one hysteresis unit switched by `dec` through a Schmitt trigger; drawn by `layout/ft_core.py` | vdda vss vbp vbu sense tap inn cal calb trim_p0..3 trim_n0..3 dec da db |
+| ft_core | input switch, PMOS pair, NMOS diode and cross-coupled loads beside current sinks that take 2/3 of the pair current, 15 steered trim units a side on `vbu`, one hysteresis unit switched by `dec` through a Schmitt trigger; drawn by `layout/ft_core.py` | vdda vss vbp vbu sense tap inn cal calb trim_p0..3 trim_n0..3 dec da db |
 | ft_out | cascoded NMOS copies of the loads, PMOS folding mirror, two inverters, power-down clamp | vdda vss pdb da db out |
 | ft_chain | bias, DAC, step bias, core and output stage, `out` fed back to `dec` | vdda vss ibias pd pdb sel0..3 sense inn cal calb trim_p0..3 trim_n0..3 out tap |
 | fieldtrim_analog | the chain and the sense filter, `inn` joined to `tap` | vdda vss ipd ibias pd pdb sel0..3 cal calb trim_p0..3 trim_n0..3 out |

@@ -15,19 +15,19 @@ XMinn db inn common common sg13_lv_pmos w=8u l=2u ng=2
 
 * LOADS
 * The loads sit near weak inversion, where their gm falls faster with temperature than
-* the pair's. Their threshold mismatch, referred through gm_n / gm_p, was most of a draw's
-* offset drift. The sinks take 2/3 of each side's current at a low gm, so the loads keep
-* their VGS (and the pair its VSD at SEL 0) with a third of the gm.
-XMdiode_a da da vss vss sg13_lv_nmos w=4.5u l=4.5u             ; about 0.6 uA at balance, density of the old 3u/1u
+* the pair's, so their threshold mismatch referred through gm_n / gm_p drifts. The sinks
+* take 2/3 of each side's current at a low gm. The loads keep their VGS (and the pair its
+* VSD at SEL 0) at a third of the gm.
+XMdiode_a da da vss vss sg13_lv_nmos w=4.5u l=4.5u        ; about 0.6 uA at balance, 0.6 uA/sq
 XMdiode_b db db vss vss sg13_lv_nmos w=4.5u l=4.5u
-XMcross_a da db vss vss sg13_lv_nmos w=3u l=4.5u             ; 2/3 of the diode, no latch
+XMcross_a da db vss vss sg13_lv_nmos w=3u l=4.5u          ; 2/3 of the diode, no latch
 XMcross_b db da vss vss sg13_lv_nmos w=3u l=4.5u
 
 * SINKS
-XMsink_a da vbs vss vss sg13_lv_nmos w=6u l=12u         ; 2 uA, twice the bias diode
+XMsink_a da vbs vss vss sg13_lv_nmos w=6u l=12u           ; 2 uA, drain at the loads' VGS, 0.17 V at fast_hot
 XMsink_b db vbs vss vss sg13_lv_nmos w=6u l=12u
-XMsink_bias vbs vbs vss vss sg13_lv_nmos w=3u l=12u          ; moderate inversion, near the pair's gm/Id
-XMsink_feed vbs vbp vdda vdda sg13_lv_pmos w=2u l=2u         ; one tail unit, 1 uA, off in power-down with vbp
+XMsink_bias vbs vbs vss vss sg13_lv_nmos w=3u l=12u
+XMsink_feed vbs vbp vdda vdda sg13_lv_pmos w=2u l=2u      ; one tail unit, off with vbp in power-down
 
 * BIT BUFFERS
 XMbar_p0_n bar_p0 trim_p0 vss vss sg13_lv_nmos w=0.15u l=0.13u   ; minimum, static load of two gates

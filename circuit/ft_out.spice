@@ -1,7 +1,7 @@
 .subckt ft_out vdda vss pdb da db out
 
 * LOAD COPIES
-XMa na da foot vss sg13_lv_nmos w=6u l=2u ng=1     ; about the old copy current at slow_cold
+XMa na da foot vss sg13_lv_nmos w=6u l=2u ng=1     ; about 1.2 uA at slow_cold, threshold above the 4.5 um diode's
 XMb nb db foot vss sg13_lv_nmos w=6u l=2u ng=1
 * One footer serves both copies, so its drop is common to them and leaves the ratio alone.
 XMfoot foot pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; short-channel cut-off, a few mV at 4 uA

@@ -934,3 +934,305 @@ bench, one corner a core) every fitted parameter and figure came out as in the C
 steps. The band and delay runs took 75.5 s, 81.7 s and 70.6 s of ngspice CPU at typical,
 slow_cold and fast_hot, against 65.4 s, 71.2 s and 76.8 s in one deck in that CI run, because the
 delay deck settles the bias and tap once more. The corner took 212 s, 222 s and 215 s in all.
+
+Offset drift of the core
+------------------------
+
+The drift row over three draws at typical missed at 0.65 mV, 1.67 mV and 1.39 mV (CI run of
+688f573, extracted core), because a draw's own offset moved by up to 1.2 mV from -40 C to 95 C.
+We traced that drift to the loads and fixed it at the cause.
+
+We found the split with a scratch deck made from the drift bench's netlist (schematic core,
+typical models, code 0 on the SEL 8 tap, not a sign-off run). The code-0 band centre was read
+with DC sweeps in 0.05 mV steps at -40 C and at 95 C. Each group's referral to the input is the
+move of that centre for a 5 mV source in series with the gate of its a-side device, and for a 5%
+wider a-side device. The change of the referral over the range, times the kit's sigma for the
+difference of two such devices, is the drift sigma of the group. Each scratch run took 30 s to
+70 s of CPU.
+
+.. list-table:: Split of the own drift before the change (commit 92eda21)
+   :header-rows: 1
+
+   * - Group
+     - Size
+     - VT referral at -40 C and 95 C
+     - Sigma of the VT difference (mV)
+     - Drift sigma from VT (mV)
+     - Drift sigma from the current factor (mV)
+   * - pair
+     - 8u/2u
+     - 1.000, 1.000
+     - 0.78
+     - 0.000
+     - 0.041
+   * - diodes
+     - 3u/1u
+     - 1.210, 1.025
+     - 3.18
+     - 0.589
+     - 0.054
+   * - cross-coupled loads
+     - 2u/1u
+     - 0.730, 0.635
+     - 3.90
+     - 0.371
+     - 0.048
+   * - copies in ft_out
+     - 2u/1u
+     - 0.544, 0.460
+     - 3.90
+     - 0.327
+     - 0.029
+
+The sum in quadrature is 0.77 mV. The three draws of the drift bench moved by -0.62 mV,
++0.98 mV and -1.18 mV in the same scratch deck, which fits that sigma. The loads ran at about
+0.6 uA/sq, near weak inversion, where their gm falls with temperature as 1/T, while the pair's gm
+falls only 1.3 times over the range. Their threshold mismatch referred through ``gm_n / gm_p``
+therefore shrank by 13% to 15% from -40 C to 95 C, and the output stage's copies, referred through the
+loads' net conductance, followed. The pair's own threshold mismatch does not drift, and every
+current-factor term stays under 0.06 mV.
+
+Raising the loads' VGS would have cost the pair its drain headroom at SEL 0 (design review,
+finding 22). The loads now carry a third of each side's current at the same current density, so
+their VGS is unchanged and their gm is a third. Sinks beside them take the rest.
+
+- Diodes 4.5u/4.5u and cross-coupled loads 3u/4.5u, at the old density (about 0.6 uA at balance
+  in each diode) and still two thirds of the diode, so the loop gain stays below one.
+- Sinks 6u/12u at 2 uA each, mirrored from a 3u/12u diode that one 2u/2u unit on ``vbp`` feeds
+  with 1 uA. The sink current follows the tail current over corners, and both turn off with
+  ``vbp`` in power-down. They run at about 4 uA/sq. At fast_hot the loads leave them 0.164 V of
+  drain against the 0.219 V saturation voltage of the model, so each sink adds 4.3 uS of output
+  conductance there beside 17.7 uS of gm (operating point, inputs shorted). The fast_hot figures
+  below include it.
+- Output stage copies 6u/2u. At L = 2 um their threshold sits above the 4.5 um diode's, so 6u
+  carries about the old copy current at slow_cold, and 4u/2u, the first choice, carried half of it
+  and cost 20 mV of cascode headroom there.
+
+.. list-table:: Split of the own drift after the change (commit 9b219c2)
+   :header-rows: 1
+
+   * - Group
+     - Size
+     - VT referral at -40 C and 95 C
+     - Sigma of the VT difference (mV)
+     - Drift sigma from VT (mV)
+     - Drift sigma from the current factor (mV)
+   * - pair
+     - 8u/2u
+     - 1.000, 0.998
+     - 0.78
+     - 0.001
+     - 0.043
+   * - diodes
+     - 4.5u/4.5u
+     - 0.405, 0.358
+     - 1.23
+     - 0.058
+     - 0.012
+   * - cross-coupled loads
+     - 3u/4.5u
+     - 0.235, 0.218
+     - 1.50
+     - 0.026
+     - 0.012
+   * - copies in ft_out
+     - 6u/2u
+     - 0.200, 0.227
+     - 1.59
+     - 0.043
+     - 0.018
+   * - sinks
+     - 6u/12u
+     - 0.730, 0.553
+     - 0.65
+     - 0.115
+     - 0.010
+
+The sum in quadrature is 0.15 mV, five times less than before. The sinks now carry most of it,
+since their gm over the pair's falls by a quarter over the range. A first version with 3u/3u
+diodes and 6u/6u sinks at 2 uA/sq gave 0.21 mV, with the sinks nearer weak inversion. Sinks
+at twice that density and larger diodes brought it down. A larger sink, or a sink
+degenerated with rppd, is the next step if the row needs more margin.
+
+Headroom
+~~~~~~~~
+
+The pair's VSD and the output stage's cascode VDS were printed at the rising trip of code 0 on the
+lowest and highest taps. The scratch deck reads them with DC sweeps at the six corners below
+(schematic core, commit 92eda21 against the new sizes). The trim bench now prints the same
+figures from its ramps (``pair_vsd_min_mv`` and ``cascode_vds_min_mv``), and its fold-side
+figure is the one to trust, because a DC sweep interpolates the fold node across its jump.
+
+.. list-table:: Headroom at code 0 on the SEL 0 tap, scratch deck, schematic core
+   :header-rows: 1
+
+   * - Corner
+     - Pair VSD before (mV)
+     - Pair VSD after (mV)
+     - Mirror-side cascode VDS before (mV)
+     - Mirror-side cascode VDS after (mV)
+   * - typical
+     - 288
+     - 332
+     - 447
+     - 439
+   * - slow_cold
+     - 278
+     - 334
+     - 186
+     - 184
+   * - fast_hot
+     - 286
+     - 315
+     - 734
+     - 720
+   * - ss_cold
+     - 269
+     - 326
+     - 187
+     - 185
+   * - ff_hot_low
+     - 295
+     - 323
+     - 549
+     - 535
+   * - ff_cold
+     - 261
+     - 296
+     - 580
+     - 571
+
+The pair keeps 30 mV to 60 mV more VSD than before, because the long loads sit that much lower
+at the same density. The SEL 15 tap leaves the pair 250 mV more. The trim bench on the extracted
+core gives a pair VSD of at least 334 mV, 336 mV and 315 mV and a cascode VDS of at least 265 mV,
+130 mV and 417 mV at typical, slow_cold and fast_hot, the 130 mV on the fold side at slow_cold.
+With the 4u/2u copies that figure was 119 mV, with 6u/2u 130 mV, and the weak-inversion cascode
+needs about 80 mV there.
+
+Figures after the change
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure below is from ``signoff sim`` with the extracted core and the other blocks as
+schematics, at commit 9b219c2 (the trim bench at slow_cold at the same netlist before its
+commit), one bench at one corner a core. CPU times are the user time of the whole command.
+
+.. list-table:: Drift bench, three draws at typical
+   :header-rows: 1
+
+   * - Draw
+     - Row figure before (mV)
+     - Row figure after (mV)
+     - Own drift after (mV)
+     - Step ratio after
+     - Worst band after: rounding, own drift and step terms (mV)
+   * - 1
+     - 0.65
+     - 0.515
+     - -0.274
+     - 1.0134
+     - -0.458, -0.274, +0.217 (code +10 kept at -40 C)
+   * - 2
+     - 1.67
+     - 0.513
+     - -0.188
+     - 0.9984
+     - +0.327, +0.188, -0.018 (code -7 kept at 95 C)
+   * - 3
+     - 1.39
+     - 0.939
+     - -0.075
+     - 1.0092
+     - -0.770, -0.075, -0.135 (code -9 kept at -40 C)
+
+The "before" figures are from the CI run of 688f573, the nominal draw gives 0.494 mV after, and
+the four runs took 318 s of CPU. Own drift is the move of the mean of the bands at codes +15
+and -15 with +15 mV injected. The three terms add up to the DC band at the far end, and the row
+takes the ramp through the worst band, which reads up to 0.02 mV more. Note that a sample number
+gives other mismatch values after the change, because the new devices change the order of the
+draws, so the table compares sample numbers and not the same parts. The third draw's 0.94 mV is mostly rounding (0.77 mV) with a step 0.9% larger when hot.
+The step ratio over the draws spans 1.5%, which the budget allows beside an own drift of
+0.3 mV or less, and every draw is within that.
+
+.. list-table:: Other rows with the new sizes
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figures
+     - CPU (s)
+   * - trim
+     - typical
+     - range 25.67 mV and 25.77 mV, step 1.703 mV to 1.727 mV, hysteresis 1.019 steps, no kick flip
+     - 482
+   * - trim
+     - slow_cold
+     - range 27.86 mV and 28.04 mV, step 1.833 mV to 1.933 mV, hysteresis 1.021 steps, no kick flip
+     - 482
+   * - trim
+     - fast_hot
+     - range 22.39 mV and 22.40 mV, step 1.487 mV to 1.509 mV, hysteresis 1.020 steps, no kick flip
+     - 435
+   * - range
+     - fast_hot, three draws
+     - 21.36 mV to 21.65 mV at code +15, 21.17 mV to 21.45 mV at code -15
+     - 137
+   * - delay
+     - typical
+     - 78.3 ns at 10 mV, 117.7 ns at one step, 323.6 ns at 0.03 step
+     - 71
+   * - delay
+     - slow_cold
+     - 72.5 ns, 107.6 ns, 291.2 ns
+     - 67
+   * - delay
+     - fast_hot
+     - 73.6 ns, 119.1 ns, 311.0 ns
+     - 64
+   * - wake
+     - typical
+     - supply 30.63 uA, wake-up 32.0 us, alarm decides both sides
+     - 434
+   * - drift
+     - slow_cold
+     - 0.510 mV, step ratio 0.994
+     - 82
+   * - drift
+     - fast_hot
+     - 0.478 mV, step ratio 1.006
+     - 85
+   * - trim
+     - ff_hot_low (crossing)
+     - range 24.67 mV and 24.66 mV, step 1.636 mV to 1.656 mV, hysteresis 1.016 steps, no kick flip,
+       pair VSD at least 323 mV, cascode VDS at least 352 mV
+     - 445
+   * - trim
+     - ss_cold (crossing)
+     - stopped, see below
+     - 486
+
+The sink bias adds 1.06 uA to the supply (29.57 uA in the CI run of 688f573). The delay at
+10 mV grew from 43 ns to 45 ns before to 73 ns to 78 ns, because the loads' gates, the sinks' drains and
+the larger copies load ``da`` and ``db`` about five times more. It stays under 100 ns at the three
+corners, and the 0.03 step case stays within the 340 ns seen before. The trim bench first stopped
+at slow_cold with "timestep too small" at ``ibias`` at SEL 15 with the 4u/2u copies (290 s), the
+solver stop of the note Convergence at the bias reference node, and ran through with the 6u/2u
+copies. At ss_cold (crossing corner, 6u/2u copies) the same stop came at the falling ramp of code
+-8 on the lowest tap, and the run is void. Before it, codes -7 to +8 on that tap stepped by
+1.67 mV to 1.68 mV with a band of 1.02 steps, and the trim bench printed a pair
+VSD of 328 mV and a cascode VDS of 133 mV there. The same corner ran through at 3a0fa52 (Crossing
+corners record), so the new netlist brings the stop back, and we did not trace it further.
+The drift bench's CPU time is unchanged, the trim bench takes about 20% more.
+
+The core is redrawn with the new load row and a sink row (the bias diode between the two sinks
+and a shorted dummy at each end), and the 2u/2u sink feed beside the tail in the vdda well.
+DRC and LVS pass, and ``ft_core.area_um2`` is 32,917 against 24,724, because the 12 um long
+sink row is the widest row of the core.
+
+The drift row over three draws at typical is met on the extracted core, with 0.94 mV in the
+worst draw against 1.5 mV.
+
+``make drift-draws`` runs the drift bench over ten draws at typical, outside CI, and writes the
+Own offset drift over mismatch draws record with each draw's own drift and the three terms of its
+worst band. A smoke run with two draws (``DRIFT_ARGS="--samples 2"``, table under build/) took
+249 s of CPU for the nominal run and the two draws, and gave the figures of draws 1 and 2 above.
+The ten draws will take about 1,100 s of CPU.

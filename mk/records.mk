@@ -2,7 +2,7 @@
 
 # RECORDS OUTSIDE CI
 # A smoke run takes CROSSINGS_ARGS="--corner ss_cold", SWEEP_ARGS="--corner fast_hot --tenths 0,5" or
-# DRIFT_ARGS="--samples 1" and writes its table under build/ instead of doc/.
+# DRIFT_ARGS="--samples 2" and writes its table under build/ instead of doc/.
 crossings: build
 	PYTHONPATH=python $(PYTHON) -m ftmeas.crossings $(CROSSINGS_ARGS)
 

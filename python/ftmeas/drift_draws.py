@@ -97,8 +97,8 @@ def main(argv):
                         help="this many draws; any other number than ten writes the table under build/drift_draws")
     parser.add_argument("--workers", type=int, default=2, choices=(1, 2), help="simulations at once")
     args = parser.parse_args(argv[1:])
-    if args.samples < 1:
-        parser.error("--samples must be at least 1")
+    if args.samples < 2:
+        parser.error("--samples must be at least 2, as signoff sim takes no single draw")
     table_path = TABLE if args.samples == SAMPLES else OUT / "drift_draws.rst"
 
     OUT.mkdir(parents=True, exist_ok=True)
@@ -114,7 +114,8 @@ def main(argv):
         except drift.DriftError as error:
             failures.append(f"- draw {sample}: {error}")
     if not results:
-        print("drift-draws: no draw gave figures", file=sys.stderr)
+        last = (run.stdout + run.stderr).strip().splitlines()[-1:]
+        print(f"drift-draws: no draw gave figures; signoff sim said: {' '.join(last)}", file=sys.stderr)
         return 1
     table_path.write_text(document(results, failures, commit, args.samples))
     print(f"drift-draws: wrote {table_path.relative_to(ROOT)}")

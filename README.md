@@ -123,8 +123,8 @@ The core is drawn by `layout/ft_core.py`, a short KLayout script that places the
 and draws the wiring of this one cell. `make layout` writes `build/layout/ft_core.gds`, which is
 never committed. The pair is a common-centroid quad with dummies, the 30 trim units and the
 hysteresis unit are interleaved p and n about the centre of the array, the loads are
-interdigitated, and every port is labelled on metal. `ft_core.area_um2` is 24,724 (210.4 um by
-117.5 um, from signoff's lvs). `signoff/fieldtrim_core.toml` holds the drawn core to DRC, LVS and
+interdigitated, and every port is labelled on metal. `ft_core.area_um2` is 32,917 (247.0 um by
+133.2 um, from signoff's lvs). `signoff/fieldtrim_core.toml` holds the drawn core to DRC, LVS and
 the core bench, and every bench of `signoff/fieldtrim.toml` simulates the extracted core. The
 other blocks are not drawn yet and are simulated as schematics.
 

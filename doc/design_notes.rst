@@ -1192,6 +1192,15 @@ The step ratio over the draws spans 1.5%, which the budget allows beside an own 
      - typical
      - supply 30.63 uA, wake-up 32.0 us, alarm decides both sides
      - 434
+   * - offset
+     - typical, 30 draws
+     - pre-trim offset sigma 0.95 mV (4.02 mV before), hysteresis 0.978 to 1.053 steps
+     - 1995
+   * - core (drawn core configuration)
+     - three corners
+     - delay 73.1 ns to 77.6 ns (40.8 ns to 42.8 ns before), band 1.57 mV to 1.98 mV,
+       1,439 fF of extracted wiring (1,351 fF before), DRC and LVS pass
+     - 79
    * - drift
      - slow_cold
      - 0.510 mV, step ratio 0.994
@@ -1210,7 +1219,8 @@ The step ratio over the draws spans 1.5%, which the budget allows beside an own 
      - stopped, see below
      - 486
 
-The sink bias adds 1.06 uA to the supply (29.57 uA in the CI run of 688f573). The delay at
+The pre-trim offset falls with the loads' share of it, from 4.02 mV to 0.95 mV sigma. The offset
+bench took 64 s of CPU a run against about 44 s before. The sink bias adds 1.06 uA to the supply (29.57 uA in the CI run of 688f573). The delay at
 10 mV grew from 43 ns to 45 ns before to 73 ns to 78 ns, because the loads' gates, the sinks' drains and
 the larger copies load ``da`` and ``db`` about five times more. It stays under 100 ns at the three
 corners, and the 0.03 step case stays within the 340 ns seen before. The trim bench first stopped

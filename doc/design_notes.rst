@@ -1220,18 +1220,20 @@ The step ratio over the draws spans 1.5%, which the budget allows beside an own 
      - 486
 
 The pre-trim offset falls with the loads' share of it, from 4.02 mV to 0.95 mV sigma. The offset
-bench took 64 s of CPU a run against about 44 s before. The sink bias adds 1.06 uA to the supply (29.57 uA in the CI run of 688f573). The delay at
-10 mV grew from 43 ns to 45 ns before to 73 ns to 78 ns, because the loads' gates, the sinks' drains and
-the larger copies load ``da`` and ``db`` about five times more. It stays under 100 ns at the three
-corners, and the 0.03 step case stays within the 340 ns seen before. The trim bench first stopped
-at slow_cold with "timestep too small" at ``ibias`` at SEL 15 with the 4u/2u copies (290 s), the
-solver stop of the note Convergence at the bias reference node, and ran through with the 6u/2u
-copies. At ss_cold (crossing corner, 6u/2u copies) the same stop came at the falling ramp of code
--8 on the lowest tap, and the run is void. Before it, codes -7 to +8 on that tap stepped by
-1.67 mV to 1.68 mV with a band of 1.02 steps, and the trim bench printed a pair
-VSD of 328 mV and a cascode VDS of 133 mV there. The same corner ran through at 3a0fa52 (Crossing
-corners record), so the new netlist brings the stop back, and we did not trace it further.
-The drift bench's CPU time is unchanged, the trim bench takes about 20% more.
+bench took 64 s of CPU a run against about 44 s before. The sink bias adds 1.06 uA to the supply
+(29.57 uA in the CI run of 688f573). The delay at 10 mV grew from 43 ns to 45 ns before to 73 ns
+to 78 ns, because the loads' gates, the sinks' drains and the larger copies load ``da`` and ``db``
+about five times more. It stays under 100 ns at the three corners, and the 0.03 step case stays
+within the 340 ns seen before.
+
+The trim bench first stopped at slow_cold with "timestep too small" at ``ibias`` at SEL 15 with
+the 4u/2u copies (290 s), the solver stop of the note Convergence at the bias reference node, and
+ran through with the 6u/2u copies. At ss_cold (crossing corner, 6u/2u copies) the same stop came
+at the falling ramp of code -8 on the lowest tap, and the run is void. Before it, codes -7 to +8
+on that tap stepped by 1.67 mV to 1.68 mV with a band of 1.02 steps, and the trim bench printed a
+pair VSD of 328 mV and a cascode VDS of 133 mV there. The same corner ran through at 3a0fa52
+(Crossing corners record), so the new netlist brings the stop back, and we did not trace it
+further. The drift bench's CPU time is unchanged, the trim bench takes about 20% more.
 
 The core is redrawn with the new load row and a sink row (the bias diode between the two sinks
 and a shorted dummy at each end), and the 2u/2u sink feed beside the tail in the vdda well.

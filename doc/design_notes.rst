@@ -1192,6 +1192,10 @@ The step ratio over the draws spans 1.5%, which the budget allows beside an own 
      - typical
      - supply 30.63 uA, wake-up 32.0 us, alarm decides both sides
      - 434
+   * - residual
+     - typical, three draws
+     - 0.644 mV, 0.337 mV and 0.233 mV after calibration to codes 0, 1 and 2
+     - 443
    * - offset
      - typical, 30 draws
      - pre-trim offset sigma 0.95 mV (4.02 mV before), hysteresis 0.978 to 1.053 steps

@@ -47,6 +47,11 @@ def row_values(entries):
     return found
 
 
+def has_values(values, row):
+    """signoff gives a row no value at all once one of its runs fails."""
+    return any(name == row for name, _ in values)
+
+
 def own_centres(lines):
     """Code-0 band centres at both ends, and the band that repeats the drift bench's, in V."""
     bands, _, _, taps = drift.parse(lines)
@@ -103,7 +108,7 @@ def read_draw(sim, sample, values):
     """Figures of one draw from its two run logs, held against the rows' values."""
     logs = {bench: run_folder(sim, bench, sample) / "run.log" for bench in BENCHES}
     for bench, path in logs.items():
-        if (ROWS[bench], sample) not in values:
+        if (ROWS[bench], sample) not in values and has_values(values, ROWS[bench]):
             raise DrawError(f"{bench}: no value of {ROWS[bench]} (see {path})")
         if not path.is_file():
             raise DrawError(f"{bench}: no file {path}")
@@ -112,6 +117,8 @@ def read_draw(sim, sample, values):
     except drift.DriftError as error:
         raise DrawError(str(error)) from None
     for key, bench in (("drift_mv", "drift"), ("own_mv", "own_drift")):
+        if (ROWS[bench], sample) not in values:
+            continue
         value = values[(ROWS[bench], sample)]
         if abs(found[key] - value) > PRINTED_AGREEMENT:
             raise DrawError(f"{bench}: the log gives {found[key]:.4f} mV and values.csv {value:.4f} mV")
@@ -262,6 +269,11 @@ def main(argv):
     except (records.RecordError, DrawError) as error:
         values = {}
         failures.append(f"- {error}")
+    for row in ROWS.values():
+        if not has_values(values, row):
+            failures.append(f"- signoff gave no value of {row}, because one of its runs failed. The "
+                            "figures of the other draws come from their run logs alone, not held "
+                            "against values.csv.")
     samples = range(1, args.draws + 1)
     results = {}
     for sample in samples:

@@ -174,7 +174,16 @@ def test_missing_log_fails(tmp_path):
 def test_missing_value_fails(tmp_path):
     write_run(tmp_path, 1, *draw())
     with pytest.raises(drift_draws.DrawError, match="no value of own_drift_mismatch"):
-        drift_draws.read_draw(tmp_path, 1, {("drift_mismatch", 1): 1.8})
+        drift_draws.read_draw(tmp_path, 1, {("drift_mismatch", 1): 1.8, ("own_drift_mismatch", 2): -1.2})
+
+
+def test_row_without_any_value_reads_the_log_alone(tmp_path):
+    # signoff gives the row no value once one of its runs fails; the log's figures stand.
+    write_run(tmp_path, 1, *draw())
+    found = drift_draws.read_draw(tmp_path, 1, {("own_drift_mismatch", 1): -1.2})
+    assert found["drift_mv"] == pytest.approx(1.8, abs=1e-6)
+    with pytest.raises(drift_draws.DrawError, match="values.csv"):
+        drift_draws.read_draw(tmp_path, 1, {("own_drift_mismatch", 1): -0.6})
 
 
 def test_value_unlike_the_log_fails(tmp_path):

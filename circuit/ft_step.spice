@@ -86,4 +86,15 @@ Cw_ga ga vss 3f
 Cw_rcommon rcommon vss 3f
 Cw_da_r da_r vss 10f                                            ; runs along both difference devices
 Cw_db_r db_r vss 3f
+* The start logic's nets and the nodes between the boost switches. Left bare, the trim bench
+* at slow_cold stopped with "timestep too small" at ibias on three falling ramps.
+Cw_pdl pdl vss 2f
+Cw_start start vss 2f
+Cw_startb startb vss 2f
+Cw_start_n start_n vss 1f
+Cw_nor_m nor_m vss 0.5f
+Cw_timer timer vss 1f
+Cw_nb1 nb1 vss 1f
+Cw_nb2 nb2 vss 0.5f
+Cw_nlevel nlevel vss 1f
 .ends ft_step

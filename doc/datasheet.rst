@@ -140,10 +140,13 @@ the applied code is clamped to -15..+15, so the synchroniser lag is cancelled on
      - the synchroniser releases the logic's reset on ``clk``, ``cal`` high, code 0
    * - settle
      - 4
-     - bias and tap settle
+     - bias and tap settle, and a 2 us start pulse brings the trim bias up
    * - first decision
      - 3
      - the synchronised output sets the scan direction
+   * - new decision
+     - 0 to 2
+     - a code-0 sample read after the decision that differs from it sets the direction again
    * - scan out
      - up to 21
      - one code a cycle until the output differs
@@ -157,7 +160,8 @@ the applied code is clamped to -15..+15, so the synchroniser lag is cancelled on
      - 1
      - ``done`` rises one full period after the trim is applied
 
-The longest search takes 48 cycles, 48 us at 1 MHz. ``out`` has settled on the reconnected input
+The longest search takes 48 cycles, 48 us at 1 MHz. A new decision is taken only when the code-0
+band edge lies at the first decision, where the search is short. ``out`` has settled on the reconnected input
 when ``done`` rises. The logic then gates its own clock off with the kit's clock-gate cell, so
 ``clk`` may keep running or stop. The gate is also closed while ``pd`` holds the reset. A pulse on
 ``pd`` of at least 10 ns at any point resets the logic, and an upset into the state machine's

@@ -1591,3 +1591,21 @@ worst draw against 1.5 mV.
 ``make drift-draws`` runs the drift bench and the own drift bench over ten draws at typical,
 outside CI, and writes a record with each draw's own drift and the three terms of its worst band
 (Drift over mismatch draws at typical record).
+
+Solver stop at slow_cold after the merge of the start and the new loads
+-----------------------------------------------------------------------
+
+The start of the trim bias and the loads beside sinks each passed the trim bench at slow_cold on
+their own. Together (665a9af) the bench stopped with "timestep too small, trouble with node
+ibias" on three falling ramps: code +4 on the lowest tap, and codes +2 and -15 on the highest.
+The nets of the start logic in ft_step (``pdl``, ``start``, ``startb``, ``start_n``, ``nor_m``,
+``timer``) and the nodes between the boost switches (``nb1``, ``nb2``, ``nlevel``) had no wire
+estimate, and the nodes between two off switches floated on their junctions alone. With 0.5 fF
+to 2 fF of wire estimate on each, a deck cut to codes 0 to +4 on the lowest tap ran through, and
+its trip points agreed with the stopped run's to 1e-8 V up to the stop (189 s of CPU against
+30 s to the stop). The whole trim bench at slow_cold then completed at e331235: range 27.61 mV
+and 27.79 mV, steps 1.817 mV to 1.916 mV, hysteresis 1.021 steps, no kick flip, pair VSD at least
+337 mV and cascode VDS at least 130 mV. As with the earlier stops at this node, the cure is
+numerical, and another circuit change can bring a stop back. The drift bench's eighth draw at
+typical stopped in its operating point on the same circuits (Drift over mismatch draws at
+typical record) and is listed.

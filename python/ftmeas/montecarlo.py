@@ -357,6 +357,8 @@ def main(argv=None):
     full = args.draws == 2000 and corners == list(CORNERS)
     work = ROOT / "build" / "montecarlo"
     work.mkdir(parents=True, exist_ok=True)
+    # Taken before the record and its picture are written, which would mark the tree as changed.
+    commit = git_commit()
     points, sweep_commit = sweep.read_points(args.sweep)
     points = {corner: sorted(found) for corner, found in points.items()}
 
@@ -416,7 +418,7 @@ def main(argv=None):
     record, picture = target / "montecarlo.rst", target / "montecarlo.png"
     write_plot(picture, results)
     write_record(record, picture, results, comparisons, sorted(set(points) - set(compared)), sweep_commit,
-                 args.draws, args.seed, args.workers, git_commit(), cpu)
+                 args.draws, args.seed, args.workers, commit, cpu)
     for corner, result in results.items():
         print(corner, result["summary"])
     for corner, rows in comparisons.items():

@@ -104,24 +104,25 @@ nearest the limit.
 The supply current includes the bias reference, which the benches draw from vddd, and excludes the
 photodiode current. The analog power-down current is the vdda current alone.
 
-One row is open in that run. The band centre of a kept code across the temperature range misses
-its 1.5 mV limit in one of the three mismatch draws at typical (1.67 mV), because that draw's own
-offset drifts about 1.2 mV over the range. The row is on the pending list.
+Every row is met in that run. The band centre of a kept code across the temperature range stays
+within 0.85 mV over the three mismatch draws at typical, now that the loads carry a third of the
+pair current beside sinks and the core's own offset drift is smaller.
 
 The same run holds the comparator model to the transistors. The model bench fits the Verilog-A
 model at each corner and calibrates it with +8 mV and -8 mV injected, and its code equals the
 transistor calibration's at every corner (``code_error`` 0, model). The fitted model's range is
-25.7 mV, 28.8 mV and 22.3 mV at typical, slow_cold and fast_hot, and its hysteresis 1.01 to 1.02
-steps. The routed calibration logic has 8.16 ns of setup slack and 0.12 ns of hold slack over the
+25.6 mV, 28.4 mV and 22.4 mV at typical, slow_cold and fast_hot, and its hysteresis 1.01 to 1.02
+steps. The routed calibration logic has 8.29 ns of setup slack and 0.12 ns of hold slack over the
 slow and fast Liberty corners with a 5% derate, and no routing or antenna violation (flow bench
 of the same run).
 
-Outside sign-off, the Injected-offset sweep record (3a0fa52) misses the residual limit at 2 of its
-42 points, at fast_hot and at ss 95 C, where the calibration lands one code above both neighbours.
-Every row of the Crossing corners record (3a0fa52) is met. The record of the trim range, step and
-hysteresis with mismatch at the crossing corners (428a74b) keeps at least 21.2 mV of range in
-every draw, but 6 of its 45 step figures fall outside 1.40 mV to 2.0 mV, at ff -40 C and with
-the passives at their extremes, and its three draws at ss, 1.08 V, -40 C stopped in the solver.
+Outside sign-off, the Injected-offset sweep record (e331235) keeps every one of its 63 points at
+fast_hot, ss 95 C and slow_cold under 1.5 mV (at most 0.91 mV). The Drift over mismatch draws at
+typical record (665a9af) meets 1.5 mV in nine of ten draws and has no figure for the eighth,
+whose operating point stopped in the solver. The Crossing corners record (3a0fa52) and the record
+of the trim range, step and hysteresis with mismatch at the crossing corners (428a74b) were made
+on earlier circuits. On the present circuits the trim bench at ss, 1.08 V, -40 C stops in the
+solver, which the pending list holds.
 
 Calibration and timing
 ----------------------
@@ -180,43 +181,52 @@ Residual distribution
 ---------------------
 
 The residual distribution comes from the comparator model, not from transistors. ``make
-montecarlo`` drew 2000 offsets from the offset bench's 30 draws at typical (mean -1.265 mV, sigma
-3.878 mV) and ran each through the Verilog-A model, fitted by the model bench at that corner, and
-the co-simulated calibration logic (Residual offset over drawn offsets record, commit a1fabdd).
-The residual is the model's band centre after trim at the code that the logic chose.
+montecarlo`` drew 2000 offsets at each corner from that corner's own 30 draws of the offset bench
+and ran each through the Verilog-A model, fitted by the model bench at that corner, and the
+co-simulated calibration logic (Residual offset over drawn offsets record, commit bb2eacb). The
+residual is the model's band centre after trim at the code that the logic chose.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Offsets drawn from (mean, sigma, mV)
      - Largest (mV)
      - Median (mV)
      - 99% (mV)
      - Above 1.5 mV
      - Above 0.75 mV
    * - typical
-     - 0.951
-     - 0.421
-     - 0.934
+     - -1.892, 1.467
+     - 1.021
+     - 0.444
+     - 1.002
      - 0
-     - 248
+     - 334
    * - slow_cold
-     - 1.060
-     - 0.477
-     - 1.047
+     - -1.881, 1.502
+     - 1.122
+     - 0.474
+     - 1.108
      - 0
-     - 413
+     - 422
    * - fast_hot
-     - 0.852
-     - 0.379
-     - 0.838
+     - -2.184, 1.599
+     - 0.897
+     - 0.376
+     - 0.879
      - 0
-     - 153
+     - 202
 
-No draw exceeds 1.5 mV at any corner. The chosen code lies up to 0.57 code from the ideal one, a
-little more than the half code of rounding. We have not traced why. One candidate is the model's
-delay at 0.03 of its band, 1.3 us to 1.5 us against about 0.3 us on the transistors, which can
-let the logic read a decision one cycle late near a trip point.
+No draw exceeds 1.5 mV at any corner. The model leaves out the start of the bias after the
+release of ``pd``, the mismatch of the trim units and of the step bias, and noise, so a part that
+the transistors would calibrate wrongly for one of these reasons does not show here. The
+transistors' own wake-ups at the sweep's 63 injected offsets (nominal draw, fast_hot, ss_hot and
+slow_cold) all land within 0.92 mV. At 6 of those points the model keeps a code one away from the
+transistors'. Each of them lies within 0.10 code of the model's rounding boundary, and at each the
+fitted code-0 centre agrees with the transistors' to 0.001 mV. The model decides in about 2 us at
+0.03 of its band against about 0.3 us on the transistors, which can move its scan by a cycle near
+a trip point. Its chosen code lies up to 0.60 code from the ideal one.
 
 .. image:: montecarlo.png
 
@@ -237,10 +247,10 @@ layout figure. We estimate it from the device sizes of each schematic:
   These two allowances are assumed, because the drawn core holds no passive to calibrate them.
 
 The core's factor includes its tie rings, its wiring and the empty half of its box, so the estimate
-is likely high for a block of a few long devices, such as the two 90 um difference devices of
+is likely high for a block of a few long devices, such as the two 45 um difference devices of
 ft_step. The sum leaves out the calibration logic and the wiring between the blocks. The routed
-logic has a core of 15,987 um2, floorplanned at 35% utilisation, of which its cells take about 6,270 um2 and
-fill cells the rest (flow bench of the CI run of a6b62f9, from the flow's own report).
+logic's cells take 6,624 um2 at 39% utilisation of its core (flow bench of the CI run of a468de0,
+from the flow's own report), and fill cells the rest.
 
 Layout
 ------

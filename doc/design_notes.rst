@@ -1609,3 +1609,49 @@ and 27.79 mV, steps 1.817 mV to 1.916 mV, hysteresis 1.021 steps, no kick flip, 
 numerical, and another circuit change can bring a stop back. The drift bench's eighth draw at
 typical stopped in its operating point on the same circuits (Drift over mismatch draws at
 typical record) and is listed.
+
+Sweep and model record on the present circuits
+----------------------------------------------
+
+``make sweep`` now runs at slow_cold as well, where the step is largest, and takes each corner's
+step from the nominal trim run alone (``--samples 0``), since the crossing configuration's mismatch
+rows made it run the trim bench four times a corner. At e331235 (extracted core, nominal draw,
+five simulations at once) it took 45 minutes of wall time and about 11,700 s of CPU. Every one of
+its 63 points is under 1.5 mV: at most 0.70 mV at fast_hot, 0.84 mV at ss_hot and 0.91 mV at
+slow_cold. The two points that missed at 3a0fa52 (one step at fast_hot, half a step at ss_hot)
+now keep the code of their neighbours. Each run's signed band centre is kept in
+``build/sweep/points.csv`` for the model's record.
+
+``make montecarlo`` draws each corner's offsets from that corner's own 30 draws of the offset
+bench (mean -1.89 mV, -1.88 mV and -2.18 mV, sigma 1.47 mV, 1.50 mV and 1.60 mV at typical,
+slow_cold and fast_hot), where the first record used the typical draws at every corner. It also
+fits the model at ss_hot and runs it at every sweep point with the fitted offset kept. At bb2eacb
+no draw of the 2000 is above 1.5 mV at any corner (at most 1.122 mV, slow_cold). The model's code
+differs from the transistors' at 2 of the 21 points of each corner, each within 0.10 code of the
+model's rounding boundary, with the code-0 centres agreeing to 0.001 mV. The offset benches took
+about 2,000 s of CPU a corner and the four model fits about 250 s each, outside the record's own
+150 s. The model's decision at 0.03 of its band takes about 2 us, against about 0.3 us on the
+transistors. We did not refit the model's delay, and the record lists the delay beside each
+corner.
+
+CI time after the start, the guard and the new loads
+----------------------------------------------------
+
+The CI run of a468de0 took 2,288 s on 8 cores, over the 30-minute aim and against 1,494 s at
+688f573. Its ``signoff run`` of the main configuration took 2,235 s wall and 11,490 s of CPU
+(8,715 s before), 1,497 s of it the spec group and 738 s the faults (1,048 s and 398 s before).
+The logs of that run give part of the growth:
+
+- The marginal bench took 297 s to 321 s of ngspice CPU a corner, about 900 s in all, of which
+  each wake-up with the logic is about 140 s. It is above its 2 core-minute aim.
+- The model bench took 261 s to 303 s a corner, against 203 s to 208 s, and its planted fault
+  reruns it at every corner. The larger loads and sinks add capacitance on ``da`` and ``db``.
+- The start bench and its planted fault take about 100 s in all, and the new logic fault about
+  30 s.
+- The trim bench takes about 20% more CPU with the new loads (design notes, Offset drift of the
+  core).
+
+We did not cut the CI time in this change. The listed ways are fewer wake-ups with the logic in
+the marginal bench (one edge a corner), a planted fault on a shorter bench than the model bench,
+and a cheaper clock edge in the bench harness, where a wake-up places about 270 time points in
+each cycle.

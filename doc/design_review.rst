@@ -357,3 +357,106 @@ the change. A release near a clock edge can only upset the synchroniser's first 
 simulation model of the clock gate matches the kit cell's Liberty function and Verilog. Not judged
 by the review: the skew between the trim bits or between ``cal`` and ``calb`` as routed, and a
 gate-level simulation of the routed netlist, which has not been run.
+
+Review of the first release
+---------------------------
+
+The release at 92eda21 met every row of the specification on the extracted core. Findings 18 to
+20 came from reading its waveforms, records and pending list, with the sweep's two misses run
+again at that commit. Findings 21 to 25 came from a reviewer who had no part in the plan and read
+the specification, the plan's next changes and the built netlists, logic and benches. Nothing of
+the reviewer's was simulated. Finding 21 belongs to the recalibration mode, which is not built
+yet and stays on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 18
+     - The first decision was taken before the trim bias had settled. After the release of
+       ``pd``, ``vbu`` settled only after about 10 us (fast_hot 1.34 V at 11 us against
+       0.938 V, ss, 1.08 V, 95 C 1.10 V against 0.587 V), while the scan direction comes from
+       ``out`` sampled 7 us after the release. With one step injected at fast_hot the code-0
+       level flipped at 17.5 us, the stale level sent the scan the wrong way, and the code kept
+       was 2 (2.08 mV; 2.42 mV at ss, 1.08 V, 95 C with half a step).
+     - blocker
+     - ft_step starts ``vbu`` with a 2 us pulse made from ``pdb`` alone, which adds six copies
+       of the difference current and the matching diode width, so ``vbu`` slews about seven
+       times faster toward the same level. The difference pair is 1u/45u in place of 2u/90u.
+       The logic takes a code-0 compare that differs from the first decision as a new decision
+       (finding 24).
+     - Project row ``start`` at every corner (largest unit-current error from the decision's
+       sample on, at most 1%) (0.066% to 0.464%, fast_hot the worst, CI run of a468de0, extracted core). The same bench at the six crossing corners gave 0.05% to
+       0.46% (design notes, Start of the trim bias). Project row ``marginal_residual`` at every
+       corner, a wake-up a tenth of the band outside each code-0 band edge (0.608 mV to 0.758 mV, codes +1 and -1 at every corner, CI run of a468de0; before the start and the guard the first wake-up at fast_hot kept code 2, 2.07 mV). Planted
+       faults ``step_start_timer_short`` (row ``start``) and ``logic_stale_first_edge`` (row
+       ``logic_bench``). ``make sweep`` at fast_hot, ss_hot and slow_cold, two steps in tenths (Injected-offset sweep record, e331235): all 63 points under 1.5 mV, at most 0.91 mV.
+   * - 19
+     - The drift over mismatch draws was left to a flat step, which cannot follow the core's own
+       offset drift. Draw 2 at typical drifted 1.19 mV from -40 C to 95 C, and with half a step
+       of rounding its far-end band centre reached 1.67 mV.
+     - major
+     - The own drift was traced to the loads. Near weak inversion their gm falls with
+       temperature faster than the pair's, so their threshold mismatch referred through
+       ``gm_n / gm_p`` (and that of the output stage's copies) shrank by 13% to 15% over the
+       range, 0.77 mV sigma in all. The loads now carry a third of each side's current at the
+       same density, beside 6u/12u sinks that take the rest, so their VGS and the pair's
+       headroom are unchanged (finding 22) and the estimate falls to 0.15 mV. The output stage's
+       copies are 6u/2u and the core is redrawn.
+     - Project row ``drift_mismatch`` (three draws at typical) (0.766 mV to 0.849 mV, CI run of a468de0; 0.65 mV, 1.67 mV and 1.39 mV before), and row ``drift`` at every corner (at most 0.446 mV). The split by device group
+       before and after is in the design notes (Offset drift of the core). ``make drift-draws``
+       records ten draws at typical with each draw's own drift and the three terms of its worst
+       band (Drift over mismatch draws at typical record, 665a9af: nine draws at 0.43 mV to 1.29 mV, own drift at most 0.35 mV; the eighth draw stopped in its operating point and is listed as pending).
+   * - 20
+     - The model's 2000-draw record could not show the transistors' worst case. The model has no
+       bias start and took the typical offset distribution at every corner.
+     - major
+     - ``make montecarlo`` draws each corner's offsets from that corner's own 30 draws of the
+       offset bench, and compares the model's codes with the transistors' at every point of the
+       sweep, listing each difference with its cause. The record and the datasheet say what the
+       model leaves out.
+     - Residual offset over drawn offsets record (bb2eacb): no draw of 2000 above 1.5 mV at any corner, and the model's code differs from the transistors' at 6 of the sweep's 63 points, each within 0.10 code of the model's rounding boundary with the code-0 centres agreeing to 0.001 mV.
+   * - 22
+     - Loads at a lower gm/Id would leave the input pair no drain headroom at the bottom tap,
+       where it keeps 0.10 V to 0.15 V of VSD by the plan's estimate.
+     - major
+     - The loads keep their current density and VGS. Their gm is lowered by the sinks beside them
+       (finding 19), and the output stage's copies follow the loads.
+     - The trim bench prints the pair's smallest VSD and the output stage's smallest cascode VDS
+       over its ramps on the lowest and highest taps at every corner (``pair_vsd_min_mv`` and
+       ``cascode_vds_min_mv``) (CI run of a468de0: pair VSD at least 334 mV, 337 mV and 315 mV, cascode VDS at least 265 mV, 130 mV and 417 mV at typical, slow_cold and fast_hot).
+   * - 23
+     - A pull-down that speeds up ``vbu`` leaks into every unit when hot, and a timed one lands
+       off target. An NMOS of 1 um at L 0.5 um on ``vbu`` leaks about 15 nA at fast_hot and
+       moves the step ratio to about 1.05.
+     - major
+     - The start adds current and diode width in the same ratio, so ``vbu`` lands near its own
+       level whatever the pulse length, and each added path is switched by two series devices
+       that leak 0.27 nA and 0.29 nA at fast_hot (operating point). The pulse comes from
+       ``pdb`` alone, never from ``cal``.
+     - Rows ``step_ratio`` and ``drift`` at every corner, ``start``, and ``powerdown_current``
+       (the timer's gates add about 3 nA at fast_hot) (CI run of a468de0: step ratio 0.993 to 1.007, power-down current 67.8 nA at fast_hot against 64.4 nA before).
+   * - 24
+     - The stale compares cover two clock edges, and a recalibration's first code may flip at
+       once, so a guard that ignores one compare too many moves every recalibration by half a
+       code.
+     - minor
+     - The guard ignores exactly the two compares whose samples were taken at code 0 before the
+       scan, and after a new decision the compares that read samples of the abandoned
+       direction. The first code of every scan is read.
+     - Logic bench (row ``logic_bench``): 1,584 cases with a band that moves after the decision's
+       sample, and a scratch guard of three compares that gave 470 failures. Planted fault
+       ``logic_stale_first_edge``. The recalibration's own bench comes with that mode.
+   * - 25
+     - The next changes push CI past its 30-minute aim (1,494 s at 688f573, and 30 to 34 minutes
+       estimated with every change).
+     - minor
+     - Each change carries its CPU cost in the design notes. The ten-draw drift, the sweep and
+       the crossings are make targets with records. The start is a circuit change, not a longer
+       settle.
+     - CI wall time and the CPU of each configuration, printed by every CI run. The CI run of a468de0 took 2,288 s on 8 cores, over the aim: the main configuration's ``signoff run`` took 2,235 s wall and 11,490 s of CPU (1,497 s for the spec group and 738 s for the faults), against 1,446 s and 8,715 s at 688f573 (design notes, CI time after the start, the guard and the new loads). The overrun is listed as pending.

@@ -28,67 +28,70 @@ co-simulated in ngspice through Verilator.
 
 The tables are `build/signoff/fieldtrim/spec/table.md` and
 `build/signoff/fieldtrim_core/spec/table.md` from `bash .ci/run` in a fresh clone of commit
-688f573 on 2026-12-25 (8 cores, CI 1,494 s; `signoff run` of the main configuration 1,446 s wall
-and 8,715 s of CPU, of the core configuration 27 s). Both verdicts were `SIGNOFF OPEN`: every row
-that fails is on the pending list. The open rows are the drift over three mismatch draws
-(1.67 mV against 1.5 mV) and the core configuration's delay row, which waits for a drawn output
-stage. The four planted faults of the main configuration were each caught by their rows.
+a468de0 on 2026-12-26 (8 cores, CI 2,288 s; `signoff run` of the main configuration 2,235 s wall
+and 11,490 s of CPU, of the core configuration 28 s). The main configuration's verdict was
+`SIGNOFF PASS`: every row is met, and its six planted faults were each caught by their rows. The
+core configuration's verdict was `SIGNOFF OPEN`, because its delay row waits for a drawn output
+stage and is on the pending list. CI took longer than its 30-minute aim (design notes, CI time
+after the start, the guard and the new loads).
 
-Every bench simulates the extracted core (1,351 fF of wiring, 1,902 capacitors), with the bias,
-DAC, sense filter, step bias and output stage as schematics with junction areas and estimated
-wire loads. signoff marks every figure below "on the schematic", because blocks of each netlist
-are schematics. The netlist of each run in that CI run holds the extracted ft_core, as its run
-folder shows (`cells.spice`). The model rows are figures of the Verilog-A model fitted in the
-same run, and the logic rows come from Icarus and from the routed logic ("configured").
-Stretch rows are printed and gate nothing.
+Every bench simulates the extracted core (1,439 fF of wiring), with the bias, DAC, sense filter,
+step bias and output stage as schematics with junction areas and estimated wire loads. signoff
+marks every figure below "on the schematic", because blocks of each netlist are schematics. The
+netlist of each run in that CI run holds the extracted ft_core, as its run folder shows
+(`cells.spice`). The model rows are figures of the Verilog-A model fitted in the same run, and
+the logic rows come from Icarus and from the routed logic ("configured"). Stretch rows are
+printed and gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Alarm decides both sides of the threshold after wake-up calibration, typical corner | at least 1 | 1 | pass | typical | 1 | 1 | met on the schematic |
 | Alarm decides both sides of the threshold after wake-up calibration | at least 1 | 1 | pass | typical | 1 | 1 | met on the schematic |
-| Residual input offset after trim, slow ramp, three mismatch draws | at most 1.5 | 0.57712 | mV | fast_hot sample 1 | 0.011013 | 0.57712 | met on the schematic |
-| Residual input offset after trim at typical (stretch) | at most 0.75 | 0.37167 | mV | typical sample 3 | 0.064344 | 0.37167 | met on the schematic (stretch) |
-| Residual offset with +8 mV injected, corrected by calibration | at most 1.5 | 0.50601 | mV | slow_cold | 0.50601 | 0.50601 | met on the schematic |
-| Residual offset with -8 mV injected, corrected by calibration | at most 1.5 | 0.26503 | mV | slow_cold | 0.26503 | 0.26503 | met on the schematic |
-| Propagation delay, 10 mV overdrive step, 20 fF load, extracted core | at most 300 | 45.322 | ns | fast_hot | 43.419 | 45.322 | met on the schematic |
+| Residual input offset after trim, slow ramp, three mismatch draws | at most 1.5 | 0.77708 | mV | slow_cold sample 3 | 0.0074509 | 0.77708 | met on the schematic |
+| Residual input offset after trim at typical (stretch) | at most 0.75 | 0.52703 | mV | typical sample 3 | 0.037182 | 0.52703 | met on the schematic (stretch) |
+| Residual offset with +8 mV injected, corrected by calibration | at most 1.5 | 0.73414 | mV | slow_cold | 0.73414 | 0.73414 | met on the schematic |
+| Residual offset with -8 mV injected, corrected by calibration | at most 1.5 | 0.20942 | mV | slow_cold | 0.20942 | 0.20942 | met on the schematic |
+| Propagation delay, 10 mV overdrive step, 20 fF load, extracted core | at most 300 | 78.282 | ns | typical | 72.591 | 78.282 | met on the schematic |
 | Power-down release to calibration done and a correct decision | at most 60 | 34.001 | us | fast_hot | 31.002 | 34.001 | met on the schematic |
-| Supply current enabled, photodiode current excluded | at most 60 | 29.57 | uA | typical | 29.57 | 29.57 | met on the schematic |
-| Analog power-down current | at most 200 | 64.385 | nA | fast_hot | 64.385 | 64.385 | met on the schematic |
-| Offset correction at code +15 | at least 20 | 22.302 | mV | fast_hot | 22.302 | 27.962 | met on the schematic |
-| Offset correction at code -15 | at least 20 | 22.517 | mV | fast_hot | 22.517 | 28.241 | met on the schematic |
+| Supply current enabled, photodiode current excluded | at most 60 | 30.61 | uA | typical | 30.61 | 30.61 | met on the schematic |
+| Analog power-down current | at most 200 | 67.767 | nA | fast_hot | 67.767 | 67.767 | met on the schematic |
+| Offset correction at code +15 | at least 20 | 22.416 | mV | fast_hot | 22.416 | 27.614 | met on the schematic |
+| Offset correction at code -15 | at least 20 | 22.421 | mV | fast_hot | 22.421 | 27.795 | met on the schematic |
 | Model trim code against the transistors, same corner and injected offset | at most 1 | 0 | codes | typical | 0 | 0 | met on the schematic |
 | Self-checking calibration logic bench around the comparator model | at most 0 | 0 | failures | typical | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | typical | 0 | 0 | met |
-| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 8.1554 | ns | typical | 8.1554 | 8.1554 | met |
-| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.1185 | ns | typical | 0.1185 | 0.1185 | met |
+| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 8.2871 | ns | typical | 8.2871 | 8.2871 | met |
+| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.1245 | ns | typical | 0.1245 | 0.1245 | met |
 | Routing and antenna violations of the routed logic | at most 0 | 0 | violations | typical | 0 | 0 | met |
-| Input offset before trim, sigma of thirty mismatch draws (reported only) | no limit | 3.8776 | mV | typical, sigma of 30 samples | 3.8776 | 3.8776 | measured on the schematic (stretch) |
-| Largest single-code trim step (reported only) | no limit | 1.7367 | mV | typical | 1.53 | 1.9777 | measured on the schematic (stretch) |
-| Leakage of the calibration logic from the fast Liberty (reported only) | no limit | 192.2 | nW | typical | 192.2 | 192.2 | measured (stretch) |
-| Hysteresis band in trim steps at code 0 | at least 0.8, at most 1.2 | 1.0252 | steps | fast_hot | 1.0188 | 1.0252 | met on the schematic |
-| Hysteresis band in trim steps at code 0 over mismatch draws | at least 0.8, at most 1.2 | 1.0821 | steps | typical sample 24 | 0.94965 | 1.0821 | met on the schematic |
+| Input offset before trim, sigma of thirty mismatch draws (reported only) | no limit | 1.4671 | mV | typical, sigma of 30 samples | 1.4671 | 1.4671 | measured on the schematic (stretch) |
+| Largest single-code trim step (reported only) | no limit | 1.7187 | mV | typical | 1.5111 | 1.9158 | measured on the schematic (stretch) |
+| Leakage of the calibration logic from the fast Liberty (reported only) | no limit | 203.51 | nW | typical | 203.51 | 203.51 | measured (stretch) |
+| Hysteresis band in trim steps at code 0 | at least 0.8, at most 1.2 | 1.0207 | steps | slow_cold | 1.0195 | 1.0207 | met on the schematic |
+| Hysteresis band in trim steps at code 0 over mismatch draws | at least 0.8, at most 1.2 | 1.0719 | steps | typical sample 23 | 0.99267 | 1.0719 | met on the schematic |
 | Output flips when the code steps across the 7 to 8 carry with the input inside the band | at most 0 | 0 | flips | typical | 0 | 0 | met on the schematic |
-| Decision delay at one trim step of overdrive, worst edge | at most 800 | 92.566 | ns | fast_hot | 69.762 | 92.566 | met on the schematic |
-| Smallest single-code trim step | at least 1.4 | 1.4835 | mV | fast_hot | 1.4835 | 1.8074 | met on the schematic |
-| Largest single-code trim step | at most 2 | 1.9777 | mV | slow_cold | 1.53 | 1.9777 | met on the schematic |
-| Offset correction at code +15, three mismatch draws | at least 20 | 20.871 | mV | fast_hot sample 1 | 20.871 | 21.382 | met on the schematic |
-| Offset correction at code -15, three mismatch draws | at least 20 | 21.343 | mV | fast_hot sample 3 | 21.343 | 22.187 | met on the schematic |
-| Band centre at the far end of the temperature range of the code kept at the near end, 15 mV injected | at most 1.5 | 1.0098 | mV | typical | 0.37184 | 1.0098 | met on the schematic |
-| Band centre at the far end of the temperature range of the kept code, three mismatch draws | at most 1.5 | 1.6725 | mV | typical sample 2 | 0.64872 | 1.6725 | missed on the schematic |
-| Trim step at 95 C over trim step at -40 C, from codes +15 and -15 | at least 0.97, at most 1.03 | 0.99218 | ratio | slow_cold | 0.99218 | 1.0032 | met on the schematic |
-| Trim range of the fitted model, the smaller of codes +15 and -15 | at least 20 | 22.34 | mV | fast_hot | 22.34 | 28.759 | met on the schematic |
-| Hysteresis band of the fitted model in trim steps | at least 0.8, at most 1.2 | 1.0218 | steps | fast_hot | 1.0137 | 1.0218 | met on the schematic |
-| 63% time of the sense filter loaded by the core's input (reported only) | no limit | 0.88451 | us | typical | 0.76693 | 1.0123 | measured on the schematic (stretch) |
-| 63% time of the same sense filter with nothing on its output (reported only) | no limit | 0.69531 | us | typical | 0.57943 | 0.82527 | measured on the schematic (stretch) |
+| Decision delay at one trim step of overdrive, worst edge | at most 800 | 119.04 | ns | fast_hot | 107.89 | 119.04 | met on the schematic |
+| Smallest single-code trim step | at least 1.4 | 1.4884 | mV | fast_hot | 1.4884 | 1.8173 | met on the schematic |
+| Largest single-code trim step | at most 2 | 1.9158 | mV | slow_cold | 1.5111 | 1.9158 | met on the schematic |
+| Offset correction at code +15, three mismatch draws | at least 20 | 21.126 | mV | fast_hot sample 3 | 21.126 | 21.552 | met on the schematic |
+| Offset correction at code -15, three mismatch draws | at least 20 | 21.406 | mV | fast_hot sample 3 | 21.406 | 21.603 | met on the schematic |
+| Band centre at the far end of the temperature range of the code kept at the near end, 15 mV injected | at most 1.5 | 0.4463 | mV | fast_hot | 0.35 | 0.4463 | met on the schematic |
+| Band centre at the far end of the temperature range of the kept code, three mismatch draws | at most 1.5 | 0.84915 | mV | typical sample 3 | 0.7657 | 0.84915 | met on the schematic |
+| Trim step at 95 C over trim step at -40 C, from codes +15 and -15 | at least 0.97, at most 1.03 | 0.99298 | ratio | slow_cold | 0.99298 | 1.0067 | met on the schematic |
+| Largest unit-current error from the first decision's sample (7 us after the release of pd) on, against its settled value | at most 1 | 0.46362 | % | fast_hot | 0.066487 | 0.46362 | met on the schematic |
+| Trim range of the fitted model, the smaller of codes +15 and -15 | at least 20 | 22.447 | mV | fast_hot | 22.447 | 28.441 | met on the schematic |
+| Hysteresis band of the fitted model in trim steps | at least 0.8, at most 1.2 | 1.016 | steps | fast_hot | 1.0114 | 1.016 | met on the schematic |
+| 63% time of the sense filter loaded by the core's input (reported only) | no limit | 0.89008 | us | typical | 0.77391 | 1.0168 | measured on the schematic (stretch) |
+| 63% time of the same sense filter with nothing on its output (reported only) | no limit | 0.6953 | us | typical | 0.57943 | 0.82527 | measured on the schematic (stretch) |
+| Residual offset after a wake-up whose code-0 band edge sits at the first decision, both edges | at most 1.5 | 0.7578 | mV | slow_cold | 0.608 | 0.7578 | met on the schematic |
 | Wrong values after reset, gated clock edges while pd or done is high, short gated clock pulses, and no done after an upset state | at most 0 | 0 | errors | typical | 0 | 0 | met |
 
 The drawn core alone (`signoff/fieldtrim_core.toml`): DRC and LVS pass, the layout fault is
-caught by LVS, and `ft_core.area_um2` is 24,724.
+caught by LVS, and `ft_core.area_um2` is 32,917.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Decision delay of the drawn core into the output stage, 10 mV overdrive step, 20 fF load | at most 300 | 42.792 | ns | fast_hot | 40.801 | 42.792 | met on the schematic |
-| Hysteresis band of the drawn core between its two trip points (reported only) | no limit | 1.7884 | mV | typical | 1.5745 | 1.9901 | measured on the schematic (stretch) |
+| Decision delay of the drawn core into the output stage, 10 mV overdrive step, 20 fF load | at most 300 | 77.551 | ns | typical | 73.076 | 77.551 | met on the schematic |
+| Hysteresis band of the drawn core between its two trip points (reported only) | no limit | 1.7856 | mV | typical | 1.5711 | 1.9756 | measured on the schematic (stretch) |
 
 ## Blocks
 
@@ -118,6 +121,13 @@ keeper and the hysteresis unit. The step then stays within 1% from -40 C to 95 C
 by a cold calibration still fits when the die is hot. After the release of `pd` a short start
 pulse in ft_step speeds `vbu` up by a ratio of device sizes, so every unit current is within 1%
 of its settled value when the first decision is sampled 7 us later (start bench).
+
+The core's own offset drift came mostly from the loads' threshold mismatch, which reaches the
+input through `gm_n / gm_p`, a ratio that falls with temperature near weak inversion. The loads
+now carry a third of each side's current at the same density and gate voltage, and current sinks
+beside them take the rest. The pair keeps its drain headroom on the lowest tap, and the drift
+estimated from the kit's mismatch fell from 0.77 mV to 0.15 mV sigma over the range (design notes,
+Offset drift of the core). The output stage's copies follow the loads.
 
 ## Layout
 
@@ -160,6 +170,14 @@ keeps running through power-down or after the calibration reaches no flop. For s
 and an AND gate stand in for the cell outside synthesis. An upset into the state machine's unused
 code restarts the calibration. The reset test in Icarus checks each of these, and a planted fault
 that drops the reset term from the gate's enable must fail it.
+
+The first decision takes `cmp` as sampled seven clock edges after the release, and the two
+compares after it still read samples taken at code 0. A code-0 sample that differs from the
+decision means the comparator's level moved after the sample. It becomes a new decision, and
+the scan restarts from code 0 the other way. Samples taken at codes of an abandoned direction are
+ignored too, and nothing else is, so a scan that flips at its first code keeps that edge. The
+logic bench moves the model's band between the decision and the scan, and the planted fault
+`logic_stale_first_edge` removes the guard and must fail that bench.
 
 `make flow` (or `flow/run.sh`) runs the flow into `build/flow` and then times the routed layout
 with OpenRCX parasitics at both Liberty corners in one OpenROAD session. The main settings are
@@ -209,9 +227,12 @@ slow_cold. It prints `code_error`, and the fitted model's own range, step and hy
 the project rows `model_range` and `model_hysteresis` hold, so that a circuit slip that moves
 the transistors and the fit together is still caught (planted fault `step_diode_five_units`).
 
-`make montecarlo` drives 2000 offsets, drawn from the offset bench's distribution at typical,
-through the fitted model and the logic at each corner, and writes the Residual offset over drawn
-offsets record (`doc/montecarlo.rst`, `doc/montecarlo.png`).
+`make montecarlo` drives 2000 offsets through the fitted model and the logic at each corner,
+drawn from that corner's own 30 draws of the offset bench, and writes the Residual offset over
+drawn offsets record (`doc/montecarlo.rst`, `doc/montecarlo.png`). The same record runs the
+model at every point of `make sweep` (fast_hot, ss_hot and slow_cold, fitted at each) and lists
+each point where its code differs from the transistors'. The model has no start of the bias,
+no unit mismatch and no noise, so it shows the logic and the trim law, not those.
 
 ## Pins
 
@@ -241,28 +262,36 @@ make demo    # the whole circuit at typical: one calibration and both decisions,
 make test    # what CI runs: build, measurement tests, signoff run on each configuration
 make crossings   # trim, delay and wake benches at the crossing corners, outside CI
 make crossings-mismatch  # range and trim benches with three draws at the crossing corners, outside CI
-make sweep       # residual over injected offsets across two steps at fast_hot and ss 95 C, outside CI
+make sweep       # residual over injected offsets across two steps at fast_hot, ss 95 C and slow_cold, outside CI
 make drift-draws # drift row and each draw's own offset drift over ten draws at typical, outside CI
 make datasheet   # datasheet tables and trim plot from build/signoff of a finished signoff run
 make montecarlo  # 2000 drawn offsets through the fitted model and the logic at each corner, outside CI
 ```
 
-With two simulations each, run side by side, `make crossings` took 50 minutes and `make sweep`
-59 minutes at 3a0fa52. Each writes its record under doc/ (Crossing corners, Injected-offset
-sweep) and names the commit it ran on. `make datasheet` reads a finished run, so it simulates
-nothing. A run made elsewhere is named with `DATASHEET_BUILD=path/to/build/signoff
-DATASHEET_COMMIT=commit`. Every crossing row is met. The sweep misses the residual
-limit at 2 of its 42 points, which are listed in `signoff/pending`.
-`make crossings-mismatch` took about 96 minutes with two simulations at 428a74b. Its record (Trim
-range, step and hysteresis with mismatch at the crossing corners) keeps 21.2 mV of range or more
-in every draw, but 6 of its 45 step figures miss the step rows' limits and the three draws at
-ss, 1.08 V, -40 C stopped in the solver, which the pending list also holds. `make montecarlo`
-took 10.4 minutes on four workers at a1fabdd, most of it the model bench's three fits, with the
-offset bench's 30 draws kept from a run of the same circuits earlier that day (about 10 minutes
-more). No draw of its 2000 misses 1.5 mV at any corner.
-A smoke run of `make drift-draws` with two draws (`DRIFT_DRAWS_ARGS="--draws 2"`) took 142 s
-and 256 s of CPU with two simulations at 3b2c2d6. A drift run takes about 70 s of CPU and an own
-drift run about 22 s, so the ten draws and the drift bench's nominal run need about 1,000 s.
+`make crossings` took 50 minutes with two simulations at 3a0fa52, on earlier circuits. Each
+record goes under doc/ and names the commit it ran on. `make datasheet` reads a finished run, so
+it simulates nothing. A run made elsewhere is named with `DATASHEET_BUILD=path/to/build/signoff
+DATASHEET_COMMIT=commit`.
+
+- `make sweep` (Injected-offset sweep record) ran at e331235 with five simulations at once
+  in 45 minutes and about 11,700 s of CPU. Every one of its 63 points (fast_hot, ss_hot and slow_cold, two steps in tenths) is
+  under 1.5 mV, at most 0.91 mV.
+- `make drift-draws` (Drift over mismatch draws at typical record) ran at 665a9af with two
+  simulations in 21 minutes and 2,455 s of CPU. Nine of its ten draws meet 1.5 mV (0.43 mV to
+  1.29 mV), and the largest own drift is 0.35 mV. The eighth draw's drift run stopped in its
+  operating point, which the pending list holds.
+- `make montecarlo` (Residual offset over drawn offsets record) ran at bb2eacb with eight simulations in under a
+  minute, on the offset bench's 30 draws at each corner (about 2,000 s of CPU a corner) and the
+  model bench's fits at four corners (about 250 s each), made beforehand. The typical draws ran
+  before the start logic's wire estimates were added. No draw of its 2000 misses 1.5 mV at any
+  corner, and the model's code differs from the transistors' at 6 of the sweep's 63 points, each
+  within 0.10 code of the model's rounding boundary.
+- The Crossing corners record (3a0fa52) and the record of the trim range, step and hysteresis
+  with mismatch at the crossing corners (428a74b, about 96 minutes) were made on earlier
+  circuits. The second keeps 21.2 mV of range or more in every draw, but 6 of its 45 step figures
+  miss the step rows' limits and its three draws at ss, 1.08 V, -40 C stopped in the solver. On
+  the present circuits the trim bench at ss, 1.08 V, -40 C stops in the solver too. The pending
+  list holds each of these.
 
 `bash .ci/run` installs what it uses and runs `make test`.
 

@@ -258,9 +258,10 @@ Layout
 The core is drawn by ``layout/ft_core.py``, which places the kit's PCells and draws the wiring of
 this one cell. The pair is a common-centroid quad with dummies. The 30 trim units and the
 hysteresis unit are interleaved p and n about the centre of their array, and the loads are
-interdigitated. NMOS rows sit in substrate-tie rings. In the sign-off run of 688f573, signoff's
-DRC (the kit's deck with its latch-up and wide-metal rules) passed on the core, LVS matched 237
-devices and 20 ports, and every bench simulated the extracted netlist.
+interdigitated, with a row of current sinks beside them. NMOS rows sit in substrate-tie rings.
+In the sign-off run of a468de0, signoff's DRC (the kit's deck with its latch-up and wide-metal
+rules) passed on the core, LVS matched 261 devices, and every bench simulated the extracted
+netlist.
 
 .. image:: ft_core_layout.png
 

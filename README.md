@@ -196,19 +196,19 @@ listed below.
 | Routing | tracks on the cells' grid (0.48 um by 0.42 um on Metal1 to Metal5), layer adjustment 0.3 |
 | Fill | sg13g2_fill_1 and sg13g2_fill_2, no decap |
 
-The flow bench of `signoff/fieldtrim.toml` runs the same script once. In the CI run of 688f573
+The flow bench of `signoff/fieldtrim.toml` runs the same script once. In the CI run of a468de0
 it gave the figures below from the routed and extracted layout. A `signoff sim` of the flow bench
 alone took 100 s wall and 103 s of CPU on one core (885f1f3).
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
-| Worst setup slack (ns) | 8.155 | 9.2805 | at least 0, met |
-| Worst hold slack (ns) | 0.3602 | 0.1185 | at least 0, met |
+| Worst setup slack (ns) | 8.2871 | 9.3306 | at least 0, met |
+| Worst hold slack (ns) | 0.3687 | 0.1245 | at least 0, met |
 | Routing, antenna and electrical violations | 0 | | at most 0, met |
-| Leakage (nW) | 345.8 | 192.2 | reported from the fast Liberty |
+| Leakage (nW) | 367.74 | 203.51 | reported from the fast Liberty |
 
 The worst setup slack is the 10 ns bound on `pd`. The clocked paths have more than 98 ns. The
-design has 54 flip-flops and about 450 cells. The fast Liberty is characterised at -40 C, and
+cells take 6,624 um2 at 39% utilisation. The fast Liberty is characterised at -40 C, and
 the kit has none at 95 C, so the slow one at 125 C bounds the leakage from above.
 
 ## Model

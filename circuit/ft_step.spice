@@ -59,11 +59,11 @@ XMpd_n pdl pdb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMtimer_i timer vbp vdda vdda sg13_lv_pmos w=0.5u l=8u         ; about a sixteenth of a DAC unit
 XCtimer timer vss cap_cmim w=12.5u l=12.5u                     ; 0.23 pF
 XMtimer_r timer pdl vss vss sg13_lv_nmos w=0.3u l=0.13u        ; empties the timer while pd is high
-XMnor_p1 nor_m timer vdda vdda sg13_lv_pmos w=0.5u l=0.35u
+XMnor_p1 nor_m timer vdda vdda sg13_lv_pmos w=0.5u l=0.35u        ; NOR of pd and the timer, long PMOS for low leakage
 XMnor_p2 start_n pdl nor_m vdda sg13_lv_pmos w=0.5u l=0.35u
-XMnor_n1 start_n timer vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMnor_n1 start_n timer vss vss sg13_lv_nmos w=0.3u l=0.13u         ; minimum, it drives one inverter
 XMnor_n2 start_n pdl vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMstartb_p startb start_n vdda vdda sg13_lv_pmos w=0.5u l=0.35u
+XMstartb_p startb start_n vdda vdda sg13_lv_pmos w=0.5u l=0.35u    ; inverters to both switch polarities, sized as the NOR
 XMstartb_n startb start_n vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMstart_p start startb vdda vdda sg13_lv_pmos w=0.5u l=0.35u
 XMstart_n start startb vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -26,8 +26,11 @@ Agate [clk_free enable_q] clk_run clock_gate
 .model clock_gate d_and rise_delay=1p fall_delay=1p
 Aclk [clk_run] [clk_src] clock_driver
 .model clock_driver dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
-Rclk clk_src clk_pad 1k
-Xclk clk clk_pad vddd 0 sg13g2_buf_1
+* The clock pin takes the source's edge through 1 kohm into the pin and wire load of the logic's
+* clock net. A kit buffer here cost about two thirds of the time points of every idle period, and
+* it drove nothing analog.
+Rclk clk_src clk 1k
+Cclk clk 0 10f
 Xpdl pd_logic pd vddd 0 sg13g2_buf_1
 Xcmp cmp out vddd 0 sg13g2_buf_1
 

@@ -43,6 +43,8 @@ Cload out 0 20f
 
 .control
 set num_threads=1
+* ngspice lowers trtol to 1 in a deck with XSPICE devices, so the options line's 3 is set again.
+set xtrtol=3
 save v(out) v(vdda) v(sense) v(tap) v(inn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 tran 50n 194u 0 0.5u
 let x = v(vdda)[0] / 2

@@ -44,15 +44,15 @@ foreach kind 1 2
   let hi = $vtap + $up0 + $drive
   let x = (lo + hi) / 2
   set mid = "$&x"
-  alter @vsense[pwl] = [ 0 $&lo 5u $&lo 5.001u $&hi 10u $&hi 10.001u $&lo ]
-  tran 1n 15u 0 10n
-  meas tran before_rise find v(out) at=4.9u
-  meas tran before_fall find v(out) at=9.9u
-  meas tran after_fall find v(out) at=14.9u
+  alter @vsense[pwl] = [ 0 $&lo 2.5u $&lo 2.501u $&hi 5u $&hi 5.001u $&lo ]
+  tran 1n 7.5u 0 10n
+  meas tran before_rise find v(out) at=2.4u
+  meas tran before_fall find v(out) at=4.9u
+  meas tran after_fall find v(out) at=7.4u
   let settled = (before_rise lt $vhalf) and (before_fall gt $vhalf) and (after_fall lt $vhalf)
   if settled eq 1
-    meas tran rise_delay trig v(sense_src) val=$mid rise=1 targ v(out) val=$vhalf rise=1 td=4u
-    meas tran fall_delay trig v(sense_src) val=$mid fall=1 targ v(out) val=$vhalf fall=1 td=9u
+    meas tran rise_delay trig v(sense_src) val=$mid rise=1 targ v(out) val=$vhalf rise=1 td=2u
+    meas tran fall_delay trig v(sense_src) val=$mid fall=1 targ v(out) val=$vhalf fall=1 td=4.5u
     echo "delay overdrive=$drive rise=$&rise_delay fall=$&fall_delay"
   else
     echo "delay overdrive=$drive unsettled"

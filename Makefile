@@ -28,14 +28,18 @@ layout-picture: layout
 pytest: setup
 	$(PYTHON) -m pytest -q tests/python
 
+# The configurations run side by side, since the small ones take a few cores for under a minute.
 signoff: build
 	@mkdir -p build
-	@status=0; for config in $(CONFIGS); do \
-	  TIMEFORMAT="$$config: signoff run %0R s wall, %0U s user and %0S s system CPU"; \
-	  time $(SIGNOFF) run $$config | tee build/$$(basename $$config .toml)-signoff.txt; \
-	  result=$${PIPESTATUS[0]}; \
-	  [ $$result -eq 0 ] || status=$$result; \
-	done; exit $$status
+	@pids=""; for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml)-signoff.txt; \
+	  ( TIMEFORMAT="$$config: signoff run %0R s wall, %0U s user and %0S s system CPU"; \
+	    { time $(SIGNOFF) run $$config; } > $$log 2>&1 ) & \
+	  pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml)-signoff.txt; done; \
+	exit $$status
 
 test: pytest signoff
 

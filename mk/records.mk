@@ -1,4 +1,4 @@
-.PHONY: crossings crossings-mismatch sweep drift-draws datasheet
+.PHONY: crossings crossings-mismatch sweep drift-draws datasheet run-times
 
 # RECORDS OUTSIDE CI
 # A smoke run takes CROSSINGS_ARGS="--corner ss_cold", SWEEP_ARGS="--corner fast_hot --tenths 0,5" or
@@ -23,3 +23,8 @@ DATASHEET_COMMIT ?= $(shell git rev-parse --short=7 HEAD)
 
 datasheet: setup
 	PYTHONPATH=python $(PYTHON) -m ftmeas.datasheet $(DATASHEET_BUILD) --commit $(DATASHEET_COMMIT)
+
+# RUN TIME
+# Seconds of every simulation of the last signoff run, by bench, corner and draw
+run-times:
+	PYTHONPATH=python $(PYTHON) -m ftmeas.run_times build/signoff

@@ -68,12 +68,6 @@ set rate = 100
 set tsettle = 5e-6
 set resolution = 0.1m
 
-tran 0.5u 5u
-let x = v(vdda)[length(v(vdda)) - 1]
-set vsup = "$&x"
-let x = $vsup / 2
-set vhalf = "$&x"
-
 * Picks are kept as control variables named by temperature (0 cold, 1 hot) and
 * injection (1 plus, 2 minus).
 set pick_0_1 = 0
@@ -87,6 +81,11 @@ set step_0 = 1.7m
 set step_1 = 1.7m
 set hyst_0 = 1.7m
 set hyst_1 = 1.7m
+
+* Bands of jobs 3 to 6 already read, keyed 1000 * hot + 100 * side + code + 15
+set band_keys = ( )
+set band_ups = ( )
+set band_downs = ( )
 
 * PASSES
 * Jobs 1 and 2 fit codes +15 and -15, 3 and 4 pick the kept code with +15 mV and
@@ -106,22 +105,22 @@ foreach pass 1 2 3 4
   if $pass eq 4
     set jobs = ( 7 )
   end
-  let x = 1 - ($pass eq 2)
-  if $pass eq 4
-    let x = $worst_hot eq 0
-  end
-  if x eq 1
-    set temp = -40
-    set hot = 0
-  else
-    set temp = 95
+* The temperature is chosen without vectors. A vector made before the first analysis
+* lands in the constants plot, where a failed let of the same name later finds it.
+  set hot = 0
+  if $pass eq 2
     set hot = 1
   end
+  if $pass eq 4
+    set hot = $worst_hot
+  end
   if $hot eq 1
+    set temp = 95
     set mid = "$mid_1"
     set step = "$step_1"
     set hyst = "$hyst_1"
   else
+    set temp = -40
     set mid = "$mid_0"
     set step = "$step_0"
     set hyst = "$hyst_0"
@@ -135,6 +134,14 @@ foreach pass 1 2 3 4
   let x = v(tap)[length(v(tap)) - 1]
   set vtap = "$&x"
   echo "tap temp=$temp v=$vtap"
+
+* SUPPLY
+  if $pass eq 1
+    let x = v(vdda)[length(v(vdda)) - 1]
+    set vsup = "$&x"
+    let x = $vsup / 2
+    set vhalf = "$&x"
+  end
 
   foreach job $jobs
     let x = 1 + ($job eq 4) + ($job eq 6)
@@ -252,16 +259,41 @@ foreach pass 1 2 3 4
       set top = "$&x"
 
 *     FINE DC BAND
+*     A far-end code that this temperature has already read is printed again from
+*     the earlier sweeps, which are deterministic.
       if $job le 6
-        alter @vsense[pwl] = [ 0 0 1 0 ]
-        dc vsense $bottom $top $resolution
-        meas dc band_up when v(out)=$vhalf rise=1
-        let x = band_up - $vtap
-        set up = "$&x"
-        dc vsense $top $bottom -$resolution
-        meas dc band_down when v(out)=$vhalf fall=1
-        let x = band_down - $vtap
-        set down = "$&x"
+        set found = 0
+        if $job ge 3
+          let x = 1000 * $hot + 100 * $side + $code + 15
+          set key = "$&x"
+          set index = 0
+          foreach entry $band_keys
+            let x = $index + 1
+            set index = "$&x"
+            if $entry eq $key
+              set found = $index
+            end
+          end
+        end
+        if $found gt 0
+          set up = $band_ups[$found]
+          set down = $band_downs[$found]
+        else
+          alter @vsense[pwl] = [ 0 0 1 0 ]
+          dc vsense $bottom $top $resolution
+          meas dc band_up when v(out)=$vhalf rise=1
+          let x = band_up - $vtap
+          set up = "$&x"
+          dc vsense $top $bottom -$resolution
+          meas dc band_down when v(out)=$vhalf fall=1
+          let x = band_down - $vtap
+          set down = "$&x"
+          if $job ge 3
+            set band_keys = ( $band_keys $key )
+            set band_ups = ( $band_ups $up )
+            set band_downs = ( $band_downs $down )
+          end
+        end
         echo "band sweep=dc temp=$temp inject=$inject_mv code=$code up=$up down=$down"
       end
 

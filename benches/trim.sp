@@ -9,7 +9,7 @@ Fieldtrim trim bench: trip points against trim code, carries and kick
 set num_threads=1
 * Values that must outlive a plot are kept as control variables.
 set rate = 100
-set tsettle = 10e-6
+set tsettle = 1e-6
 
 * supply
 tran 0.5u 10u
@@ -60,32 +60,97 @@ foreach sel 0 15
     alter @vtn2[pwl] = [ 0 $&n2 1 $&n2 ]
     alter @vtn3[pwl] = [ 0 $&n3 1 $&n3 ]
 
-*   code 0 searches wide, later codes ramp around the line fitted so far
+*   the window around the line fitted so far bounds every ramp
     if mag eq 0
       let span = 14m
     else
       let span = 3.5m + 0.08 * mag * $step + $hyst
     end
     let predicted = $centre0 + c * $step
-    let lo = $vtap + predicted - span
-    let hi = $vtap + predicted + span
-    let tramp = 2 * span / $rate
-    let t1 = $tsettle
-    let t2 = $tsettle + tramp
-    let t3 = $tsettle + 2 * tramp
-    alter @vsense[pwl] = [ 0 $&lo $&t1 $&lo $&t2 $&hi $&t3 $&lo ]
-    tran 0.2u $&t3 0 0.2u
-    let vd = v(sense) - v(tap)
-    meas tran up find vd when v(out)=$vhalf rise=1
-    meas tran down find vd when v(out)=$vhalf fall=1
-    echo "trip sel=$sel code=$code up=$&up down=$&down"
-    let centre = (up + down) / 2
-    let c = $code
-    let mag = abs(c)
+    let x = $vtap + predicted - span
+    set bottom = "$&x"
+    let x = $vtap + predicted + span
+    set top = "$&x"
 
+*   rising ramp from just below the expected band
+    let slope = $step
+    if c eq 1
+      let slope = $hyst
+    end
+    if c eq -1
+      let slope = $centre1 - $centre0
+    end
+    let x = $vtap + $centre0 + c * slope - $hyst / 2 - 1.5m - 0.04 * mag * abs(slope)
+    set start = "$&x"
     if mag eq 0
-      set centre0 = "$&centre"
+      set start = $bottom
+      if $sel gt 0
+        let x = $vtap + $floor0 - 1m
+        set start = "$&x"
+      end
+    end
+
+*   The ramp turns 1 mV above the rising trip and stops once out has fallen.
+*   Its reading counts only if it started below the falling trip. Each stop
+*   prints "Too many iterations without convergence" or "simulation
+*   interrupted", which here mark the stop and no solver failure.
+    set found = 0
+    let x = $tsettle + ($top - $start) / $rate
+    set peak = "$&x"
+    let x = $peak + ($top - $start + 2m) / $rate + 10u
+    set finish = "$&x"
+    alter @vsense[pwl] = [ 0 $start $tsettle $start $peak $top ]
+    stop when v(out) gt $vhalf
+    tran 0.2u $finish 0 0.2u
+    delete all
+    let last = length(v(out)) - 1
+    let now = time[last]
+    let crossed = (v(out)[0] lt $vhalf) * (v(out)[last] gt $vhalf) * (now le $peak)
+    if crossed eq 1
+      let vd = v(sense) - v(tap)
+      meas tran up find vd when v(out)=$vhalf rise=1
+      set up = "$&up"
+      let level = $start + (now - $tsettle) * ($top - $start) / ($peak - $tsettle)
+      let turn = $vtap + up + 1m
+      let tturn = now + (turn - level) / $rate
+      let low = $start - 0.5m
+      let tlow = tturn + (turn - low) / $rate
+      alter @vsense[pwl] = [ 0 $start $tsettle $start $&now $&level $&tturn $&turn $&tlow $&low ]
+      stop when v(out) lt $vhalf
+      resume
+      delete all
+      let last = length(v(out)) - 1
+      if v(out)[last] lt $vhalf
+        let vd = v(sense) - v(tap)
+        meas tran down find vd when v(out)=$vhalf fall=1
+        set down = "$&down"
+        let below = ($start - $vtap) lt (down - 0.3m)
+        if below eq 1
+          set found = 1
+          set rising = $curplot
+        end
+      end
+    end
+
+*   otherwise the whole window up and down
+    if $found eq 0
+      let t1 = $tsettle
+      let t2 = $tsettle + ($top - $bottom) / $rate
+      let t3 = t2 + ($top - $bottom) / $rate
+      alter @vsense[pwl] = [ 0 $bottom $&t1 $bottom $&t2 $top $&t3 $bottom ]
+      tran 0.2u $&t3 0 0.2u
+      set rising = $curplot
+      let vd = v(sense) - v(tap)
+      meas tran up find vd when v(out)=$vhalf rise=1
+      meas tran down find vd when v(out)=$vhalf fall=1
+      set up = "$&up"
+      set down = "$&down"
+    end
+    echo "trip sel=$sel code=$code up=$up down=$down"
+
+    if $code eq 0
 *     Headroom at the rising trip, where fold sits at the first inverter's threshold
+      setplot $rising
       let vsd_a = v(xdut.xcore.common) - v(xdut.da)
       let vsd_b = v(xdut.xcore.common) - v(xdut.db)
       let vds_fold = v(xdut.xout.fold) - v(xdut.xout.na)
@@ -95,8 +160,16 @@ foreach sel 0 15
       meas tran fold find vds_fold when v(out)=$vhalf rise=1
       meas tran mirror find vds_mirror when v(out)=$vhalf rise=1
       echo "headroom sel=$sel pair_a=$&pair_a pair_b=$&pair_b fold=$&fold mirror=$&mirror"
-      let x = up - down
+    end
+    let centre = ($up + $down) / 2
+    let c = $code
+    let mag = abs(c)
+
+    if mag eq 0
+      set centre0 = "$&centre"
+      let x = $up - $down
       set hyst = "$&x"
+      set floor0 = $down
     end
     if c eq 1
       set centre1 = "$&centre"

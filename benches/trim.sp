@@ -94,6 +94,7 @@ foreach sel 0 15
 *   Its reading counts only if it started below the falling trip. Each stop
 *   prints "Too many iterations without convergence" or "simulation
 *   interrupted", which here mark the stop and no solver failure.
+    unset up down
     set found = 0
     let x = $tsettle + ($top - $start) / $rate
     set peak = "$&x"
@@ -103,9 +104,12 @@ foreach sel 0 15
     stop when v(out) gt $vhalf
     tran 0.2u $finish 0 0.2u
     delete all
-    let last = length(v(out)) - 1
-    let now = time[last]
-    let crossed = (v(out)[0] lt $vhalf) * (v(out)[last] gt $vhalf) * (now le $peak)
+    let crossed = 0
+    if length(time) gt 1
+      let last = length(v(out)) - 1
+      let now = time[last]
+      let crossed = (v(out)[0] lt $vhalf) * (v(out)[last] gt $vhalf) * (now le $peak)
+    end
     if crossed eq 1
       let vd = v(sense) - v(tap)
       meas tran up find vd when v(out)=$vhalf rise=1

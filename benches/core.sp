@@ -108,6 +108,9 @@ else
   echo "step out not settled before the next edge"
 end
 echo "delay_ns = $&worst"
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 quit
 .endc
 .end

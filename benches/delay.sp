@@ -93,6 +93,9 @@ foreach kind 1 2 3
     echo "delay_small_ns = $&worst"
   end
 end
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 quit
 .endc
 .end

@@ -385,6 +385,9 @@ foreach pass 1 2 3 4
     end
   end
 end
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 quit
 .endc
 .end

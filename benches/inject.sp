@@ -94,6 +94,9 @@ foreach wake 1 2
     echo "code_m8 = $&code"
   end
 end
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 quit
 .endc
 .end

@@ -108,6 +108,9 @@ let steps = $band / step
 let step_mv = 1e3 * step
 echo "hysteresis_steps = $&steps"
 echo "step_mv = $&step_mv"
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 quit
 .endc
 .end

@@ -101,6 +101,9 @@ foreach code 0 15 -15
     echo "range_neg_mv = $&range"
   end
 end
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 quit
 .endc
 .end

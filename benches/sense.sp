@@ -59,6 +59,9 @@ let ipd_tau_us = 1e6 * (ipd_63 - 20.005u)
 echo "levels before=$&v0 after=$&v1 ipd_63_us=$&ipd_tau_us"
 echo "bare_tau_us = $&bare_tau_us"
 echo "sense_tau_us = $&sense_tau_us"
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 quit
 .endc
 .end

@@ -71,6 +71,9 @@ if $moving eq 1
   let error_pct = 100
 end
 echo "error_pct = $&error_pct"
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 quit
 .endc
 .end

@@ -248,6 +248,9 @@ foreach sel 0 15
     end
   end
 end
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 quit
 .endc
 .end

@@ -126,6 +126,9 @@ meas tran injected find offset_inn at=260u
 echo "wake injected offset=$&injected"
 echo "alarm_ok = $&alarm_ok"
 echo "wake_us = $&wake_us"
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 quit
 .endc
 .end

@@ -1,12 +1,17 @@
-"""Run time of every simulation of a finished signoff run, by bench, corner and draw."""
+"""CPU and run time of every simulation of a finished signoff run, by bench, corner and draw."""
 import argparse
+import math
 import os
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 # A run folder holds the command line written at its start and the logs written up to its end.
 STARTS = {"run.log.cmd": ("run.log", "post.log"), "command.log.cmd": ("command.log",)}
+# Plain decks end with ngspice's rusage, the model and marginal commands with each deck's CPU.
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$")
+DECK = re.compile(r"^ngspice CPU time of (.+): (\S+) s\s*$")
 
 
 class TableError(ValueError):
@@ -29,6 +34,35 @@ def run_seconds(folder):
     return None
 
 
+def _seconds(text, folder, line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise TableError(f"{folder}: not a number: {line!r}")
+    if not math.isfinite(value) or value < 0:
+        raise TableError(f"{folder}: not a time: {line!r}")
+    return value
+
+
+def cpu_seconds(folder):
+    """ngspice CPU seconds that the run's log reports, or None where it reports none."""
+    log = folder / "run.log"
+    if log.is_file():
+        found = None
+        for line in log.read_text(errors="replace").splitlines():
+            match = ANALYSIS.match(line.strip())
+            if match:
+                found = _seconds(match[1], folder, line)
+        return found
+    log = folder / "command.log"
+    if log.is_file():
+        decks = [DECK.match(line.strip()) for line in log.read_text(errors="replace").splitlines()]
+        decks = [match for match in decks if match and match[1] != "the corner"]
+        if decks:
+            return sum(_seconds(match[2], folder, match[0]) for match in decks)
+    return None
+
+
 def place(relative):
     """(group, bench, corner) of a run folder below a configuration's folder."""
     parts = relative.parts
@@ -44,8 +78,8 @@ def place(relative):
 
 
 def collect(configuration):
-    """Run count and seconds by (group, bench, corner) for one configuration's folder."""
-    totals = defaultdict(lambda: [0, 0.0])
+    """Runs, CPU seconds, run seconds and runs without a CPU figure by (group, bench, corner)."""
+    totals = defaultdict(lambda: [0, 0.0, 0.0, 0])
     for folder, _, files in os.walk(configuration):
         if not any(name in STARTS for name in files):
             continue
@@ -54,9 +88,14 @@ def collect(configuration):
         if len(relative.parts) == 2 and relative.parts[0] == "faults":
             continue
         seconds = run_seconds(Path(folder))
-        key = place(relative)
-        totals[key][0] += 1
-        totals[key][1] += seconds
+        cpu = cpu_seconds(Path(folder))
+        total = totals[place(relative)]
+        total[0] += 1
+        total[2] += seconds
+        if cpu is None:
+            total[3] += 1
+        else:
+            total[1] += cpu
     if not totals:
         raise TableError(f"{configuration}: no run folders")
     return totals
@@ -65,8 +104,8 @@ def collect(configuration):
 def table(build):
     rows = []
     for configuration in sorted(path for path in Path(build).iterdir() if path.is_dir()):
-        for (group, bench, corner), (runs, seconds) in sorted(collect(configuration).items()):
-            rows.append((configuration.name, group, bench, corner, runs, seconds))
+        for key, (runs, cpu, seconds, unmeasured) in sorted(collect(configuration).items()):
+            rows.append((configuration.name, *key, runs, cpu, seconds, unmeasured))
     return rows
 
 
@@ -79,10 +118,16 @@ def main(argv=None):
     except (TableError, OSError) as problem:
         print(f"run_times: {problem}", file=sys.stderr)
         return 1
-    print(f"{'configuration':16s} {'group':34s} {'bench':10s} {'corner':10s} {'runs':>4s} {'seconds':>8s}")
-    for configuration, group, bench, corner, runs, seconds in rows:
-        print(f"{configuration:16s} {group:34s} {bench:10s} {corner:10s} {runs:4d} {seconds:8.0f}")
-    print(f"total {sum(row[5] for row in rows):.0f} s in {sum(row[4] for row in rows)} runs")
+    print("ngspice CPU from each run's log, and run time from its files' times; a run whose log")
+    print("gives no CPU (the logic and flow commands, a run that stopped early) counts in the last column")
+    print(f"{'configuration':16s} {'group':34s} {'bench':10s} {'corner':10s} {'runs':>4s} "
+          f"{'cpu s':>7s} {'run s':>7s} {'no cpu':>6s}")
+    for configuration, group, bench, corner, runs, cpu, seconds, unmeasured in rows:
+        print(f"{configuration:16s} {group:34s} {bench:10s} {corner:10s} {runs:4d} "
+              f"{cpu:7.0f} {seconds:7.0f} {unmeasured:6d}")
+    print(f"total {sum(row[5] for row in rows):.0f} s of ngspice CPU and "
+          f"{sum(row[6] for row in rows):.0f} s of run time in {sum(row[4] for row in rows)} runs, "
+          f"{sum(row[7] for row in rows)} of them without a CPU figure")
     return 0
 
 

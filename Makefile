@@ -3,6 +3,8 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Magic, which signoff runs for the extraction, stops with a segmentation fault when HOME is unset.
+export HOME ?= $(CURDIR)/build/home
 
 .PHONY: all build layout layout-picture test pytest signoff demo clean
 

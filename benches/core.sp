@@ -109,7 +109,7 @@ else
 end
 echo "delay_ns = $&worst"
 
-* CPU time of the analyses, for the table of CI time
+* Time of the analyses, for the table of CI time
 rusage time
 quit
 .endc

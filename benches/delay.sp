@@ -94,7 +94,7 @@ foreach kind 1 2 3
   end
 end
 
-* CPU time of the analyses, for the table of CI time
+* Time of the analyses, for the table of CI time
 rusage time
 quit
 .endc

@@ -386,7 +386,7 @@ foreach pass 1 2 3 4
   end
 end
 
-* CPU time of the analyses, for the table of CI time
+* Time of the analyses, for the table of CI time
 rusage time
 quit
 .endc

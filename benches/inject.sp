@@ -95,7 +95,7 @@ foreach wake 1 2
   end
 end
 
-* CPU time of the analyses, for the table of CI time
+* Time of the analyses, for the table of CI time
 rusage time
 quit
 .endc

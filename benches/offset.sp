@@ -109,7 +109,7 @@ let step_mv = 1e3 * step
 echo "hysteresis_steps = $&steps"
 echo "step_mv = $&step_mv"
 
-* CPU time of the analyses, for the table of CI time
+* Time of the analyses, for the table of CI time
 rusage time
 quit
 .endc

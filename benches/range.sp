@@ -102,7 +102,7 @@ foreach code 0 15 -15
   end
 end
 
-* CPU time of the analyses, for the table of CI time
+* Time of the analyses, for the table of CI time
 rusage time
 quit
 .endc

@@ -60,7 +60,7 @@ echo "levels before=$&v0 after=$&v1 ipd_63_us=$&ipd_tau_us"
 echo "bare_tau_us = $&bare_tau_us"
 echo "sense_tau_us = $&sense_tau_us"
 
-* CPU time of the analyses, for the table of CI time
+* Time of the analyses, for the table of CI time
 rusage time
 quit
 .endc

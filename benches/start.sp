@@ -72,7 +72,7 @@ if $moving eq 1
 end
 echo "error_pct = $&error_pct"
 
-* CPU time of the analyses, for the table of CI time
+* Time of the analyses, for the table of CI time
 rusage time
 quit
 .endc

@@ -249,7 +249,7 @@ foreach sel 0 15
   end
 end
 
-* CPU time of the analyses, for the table of CI time
+* Time of the analyses, for the table of CI time
 rusage time
 quit
 .endc

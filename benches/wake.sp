@@ -127,7 +127,7 @@ echo "wake injected offset=$&injected"
 echo "alarm_ok = $&alarm_ok"
 echo "wake_us = $&wake_us"
 
-* CPU time of the analyses, for the table of CI time
+* Time of the analyses, for the table of CI time
 rusage time
 quit
 .endc

@@ -1,4 +1,4 @@
-"""CPU and run time of every simulation of a finished signoff run, by bench, corner and draw."""
+"""Simulation time of every run of a finished signoff run, by bench, corner and draw."""
 import argparse
 import math
 import os
@@ -9,7 +9,8 @@ from pathlib import Path
 
 # A run folder holds the command line written at its start and the logs written up to its end.
 STARTS = {"run.log.cmd": ("run.log", "post.log"), "command.log.cmd": ("command.log",)}
-# Plain decks end with ngspice's rusage, the model and marginal commands with each deck's CPU.
+# A plain deck ends with ngspice's elapsed time of its analyses, and the model and marginal
+# commands give each deck's CPU. With one run a core the two agree within a few per cent.
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$")
 DECK = re.compile(r"^ngspice CPU time of (.+): (\S+) s\s*$")
 
@@ -45,7 +46,7 @@ def _seconds(text, folder, line):
 
 
 def cpu_seconds(folder):
-    """ngspice CPU seconds that the run's log reports, or None where it reports none."""
+    """ngspice seconds that the run's log reports, or None where it reports none."""
     log = folder / "run.log"
     if log.is_file():
         found = None
@@ -78,7 +79,7 @@ def place(relative):
 
 
 def collect(configuration):
-    """Runs, CPU seconds, run seconds and runs without a CPU figure by (group, bench, corner)."""
+    """Runs, ngspice seconds, run seconds and runs without an ngspice figure by (group, bench, corner)."""
     totals = defaultdict(lambda: [0, 0.0, 0.0, 0])
     for folder, _, files in os.walk(configuration):
         if not any(name in STARTS for name in files):
@@ -118,16 +119,17 @@ def main(argv=None):
     except (TableError, OSError) as problem:
         print(f"run_times: {problem}", file=sys.stderr)
         return 1
-    print("ngspice CPU from each run's log, and run time from its files' times; a run whose log")
-    print("gives no CPU (the logic and flow commands, a run that stopped early) counts in the last column")
+    print("ngspice time from each run's log (elapsed time of a deck's analyses, CPU of each deck of a")
+    print("command), and run time from its files' times; a run whose log gives no ngspice time (the")
+    print("logic and flow commands, a run that stopped early) counts in the last column")
     print(f"{'configuration':16s} {'group':34s} {'bench':10s} {'corner':10s} {'runs':>4s} "
-          f"{'cpu s':>7s} {'run s':>7s} {'no cpu':>6s}")
+          f"{'spice s':>7s} {'run s':>7s} {'no spice':>8s}")
     for configuration, group, bench, corner, runs, cpu, seconds, unmeasured in rows:
         print(f"{configuration:16s} {group:34s} {bench:10s} {corner:10s} {runs:4d} "
-              f"{cpu:7.0f} {seconds:7.0f} {unmeasured:6d}")
-    print(f"total {sum(row[5] for row in rows):.0f} s of ngspice CPU and "
+              f"{cpu:7.0f} {seconds:7.0f} {unmeasured:8d}")
+    print(f"total {sum(row[5] for row in rows):.0f} s of ngspice time and "
           f"{sum(row[6] for row in rows):.0f} s of run time in {sum(row[4] for row in rows)} runs, "
-          f"{sum(row[7] for row in rows)} of them without a CPU figure")
+          f"{sum(row[7] for row in rows)} of them without an ngspice figure")
     return 0
 
 

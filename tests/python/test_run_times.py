@@ -91,7 +91,7 @@ def test_stray_run_folder_fails(tmp_path):
         run_times.table(tmp_path)
 
 
-def test_cpu_from_the_last_rusage_of_a_deck(tmp_path):
+def test_time_from_the_last_rusage_of_a_deck(tmp_path):
     log = ("trip sel=0 code=0 up=1 down=0\n"
            "Total analysis time (seconds) = 12.5\n"
            "Total analysis time (seconds) = 317.25\n")
@@ -112,7 +112,7 @@ def test_cpu_of_a_command_adds_its_decks_not_the_corner(tmp_path):
     assert rows["logic"] == (1, 0.0, 30, 1)
 
 
-def test_garbled_cpu_figure_fails(tmp_path):
+def test_garbled_time_fails(tmp_path):
     run_folder(tmp_path / "fieldtrim", "spec/wake/typical", 300,
                log="Total analysis time (seconds) = 1.2.3\n")
     with pytest.raises(run_times.TableError):

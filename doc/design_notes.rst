@@ -1655,3 +1655,260 @@ We did not cut the CI time in this change. The listed ways are fewer wake-ups wi
 the marginal bench (one edge a corner), a planted fault on a shorter bench than the model bench,
 and a cheaper clock edge in the bench harness, where a wake-up places about 270 time points in
 each cycle.
+
+CI time on two cores
+--------------------
+
+A developer's machine, and so its CI, may have only 2 cores, where CI must finish within 120
+minutes. We hold the whole CI to at most 9,000 core-seconds and 30 minutes on 8 cores, and CI
+prints both. At 81ce3df it needed about 12,000 core-seconds. The cuts below remove simulated time
+points where the figures do not move. No row, corner, draw or planted fault was dropped, and no
+ramp rate or time step that reads a trip point was changed.
+
+Where the time went
+~~~~~~~~~~~~~~~~~~~
+
+Every bench run is one ngspice process, and signoff runs as many at once as there are cores.
+Each plain deck now ends with ngspice's ``rusage time``, the elapsed time of its analyses, and
+the model and marginal commands print the CPU of each deck. With one run a core the two agree
+within a few per cent, and where more runs than cores share the machine (the faults of a 2-core
+run) the elapsed time is the larger. ``make run-times`` prints both, with the run time of each
+run folder from its files' times, for the last ``signoff run``, and CI prints the same table at
+its end. CI's own CPU time is the user and system time of every process it ran, from the shell.
+
+At 81ce3df, ``bash .ci/run`` in a fresh clone took 2,573 s on 8 cores and 12,109 s of CPU, with
+other simulations running beside it for part of the time. The main configuration took 2,503 s
+wall (1,594 s the spec group and about 900 s the faults). A calibration with the logic
+dominated: a clock period with no code change placed about 265 time points, one with a code
+change 550 to 950, and a time point of the chain costs about 10 ms.
+
+Cuts
+~~~~
+
+- **Clock pin.** The bench harness drove the logic's clock pin through a kit buffer. Its two
+  edges a period took about 180 of the 265 time points of a period with no code change (first
+  wake-up of the wake bench at typical: 12,074 points before, 8,310 after). The buffer drove
+  nothing analog, since the clock enters only the co-simulated logic. The pin now takes the
+  source's 2 ns edge through 1 kohm into 10 fF, an estimate of the pin and wire load of the
+  logic's clock net. The wake, inject, marginal and model figures agree with the old harness
+  within 0.0001 in every printed digit (the marginal and model logs at typical are the same line
+  for line), and ``done`` comes up to 0.6 ns later, since the logic now sees the edge at its own
+  threshold.
+- **Truncation error with the logic.** ngspice sets ``trtol`` to 1 in any deck that holds XSPICE
+  devices ("Reducing trtol to 1 for xspice 'A' devices" in every log), so the benches with the
+  logic ran at 1 while their options line, like every other bench's, says 3. They now set
+  ``xtrtol`` to 3. The same wake-up took 6,093 points. The model and marginal figures at typical
+  did not move, the wake times moved by under 0.3 ns, and the residual draws by under 5e-6 mV.
+  The inject bench's -8 mV residual moved from 0.2094 mV to 0.2203 mV and the marginal residual
+  at slow_cold from 0.7578 mV to 0.7729 mV. Both are read on ramps whose time step spans 0.05 mV
+  and 0.2 mV, and the note Convergence at the bias reference node gives 0.13 mV as the spread of
+  a ramp's trip point between solver settings.
+- **Delay steps.** Each overdrive step of the delay bench and of the model bench's delay deck
+  now holds 2.5 us instead of 5 us. The decisions take at most 0.33 us. The delays at typical
+  are the same to the printed digit (78.2819 ns, 117.903 ns, 324.284 ns).
+- **Offset bench.** The code-0 band is found by DC sweeps in 2 mV steps (up over 60 mV, then
+  down from 2 mV above the rising edge), and each ramp runs only across its band: 2 mV outside
+  the coarse edges at code 0, and 0.6 mV past the expected edges at codes +1 and -1 (about eight
+  sigma of the step). The tap comes from an operating point, each ramp holds 2 us before it
+  starts, and the bench skips the plain Newton attempt of each operating point
+  (``option noopiter``), since there it always ended in gmin stepping. A missing edge now stops
+  the run at once, where the old deck carried a stale value forward. A draw takes about 40 s
+  instead of 86 s. Over all 30 draws at typical every figure agrees to 1e-5, and the sigma is
+  1.467057 mV before and after. Six output edges a draw, some 1,350 solver iterations each, are
+  most of what is left.
+- **Trim bench.** Each band is read on one ramp at the old rate and step. It starts 1.5 mV
+  (plus 0.04 of a step a code) below the band predicted from the codes read so far, and
+  ngspice stops it once ``out`` has risen. The source then turns 1 mV above the rising trip and
+  the run resumes until ``out`` has fallen. The reading counts only if the ramp started at least
+  0.3 mV below the falling trip, and otherwise the old window is ramped up and down, so a band
+  off the line still reads. Each stop prints "Too many iterations without convergence" or
+  "simulation interrupted", which there marks the stop and not a solver failure. Each run holds
+  1 us before its ramp instead of 10 us. The kick test is unchanged. The CPU fell to 52% to 55%
+  of the old deck run beside it (typical 528 s to 291 s, slow_cold 546 s to 288 s, fast_hot
+  422 s to 221 s), and the Newton iterations at typical from 199,308 to 112,010. Every figure at
+  typical is the same to the printed digit, fast_hot moves by at most 0.00005 mV, and slow_cold
+  by at most 0.0001 (step_min 1.81727 mV to 1.81719 mV, hysteresis 1.02072 to 1.02062 steps).
+  A single trip moves by at most 0.0024 mV, at slow_cold, where two of the old runs had taken
+  their operating point from the transient fallback. Two draws at rc_wcs of the crossing
+  configuration ran through without the fallback window.
+- **Drift bench.** Jobs 5 and 6 read the far-end codes that jobs 3 and 4 have already read at
+  the same temperature whenever the picks agree, which they did in every CI run. Each such band
+  is now printed again from the first reading, since the sweeps are deterministic, and the
+  first transient at 27 C is gone. A DC sweep costs mostly its first point, which ngspice solves
+  from scratch (750 to 1,000 iterations), so fewer sweeps save CPU and narrower ones do not
+  (fine sweeps started near each edge took 0.5% more). The six CI runs took 560 s against 733 s
+  run beside the old deck, and every band line and figure is the same byte for byte.
+- **Configurations side by side.** ``make signoff`` starts every configuration at once, since
+  the core configuration takes a few cores for under a minute beside the main one.
+
+We also tried ramps of the residual and inject benches placed about the tap from an operating
+point (10 mV either side of the tap instead of 210 mV to 268 mV). The points fell by 16% but the
+CPU by only 5%, since the ramp points are cheap beside a calibration's, and the inject bench at
+slow_cold then stopped with "timestep too small" at an internal node of the bench's ``pd``
+buffer. We did not keep it.
+
+Random draws and the device order
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice draws each device's mismatch in the order of the netlist. The clock buffer's four
+devices came before the chain, so with the buffer gone every seed of the residual bench gives
+another draw. The residual figures therefore changed by more than the cuts' own effect (typical
+draws 0.334 mV, 0.093 mV and 0.328 mV at codes 1, 2 and 2, against 0.037 mV, 0.470 mV and 0.527
+mV at codes 0, 0 and 1 before). The benches without the logic keep their draws.
+
+The table gives each bench's time in the CI run of 81ce3df (run time of its folders, with other
+simulations beside it for part of the run) and in the CI run of afbc6a6 held to 2 cores
+(ngspice's time from each log, with two runs on two cores in the spec group). The benches that
+were not cut (range, sense, start and the core) show the spread between the two runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or step
+     - Runs
+     - 81ce3df (s)
+     - afbc6a6 (s)
+   * - offset
+     - 30 draws at typical
+     - 2,573
+     - 1,327
+   * - trim
+     - 3 corners
+     - 1,860
+     - 866
+   * - residual
+     - 3 draws at 3 corners
+     - 1,582
+     - 838
+   * - wake
+     - 3 corners
+     - 1,566
+     - 801
+   * - model
+     - 3 corners
+     - 843
+     - 533
+   * - marginal
+     - 3 corners
+     - 961
+     - 486
+   * - drift
+     - 3 corners, 3 draws at typical
+     - 919
+     - 631
+   * - inject
+     - slow_cold
+     - 366
+     - 194
+   * - delay
+     - 3 corners
+     - 222
+     - 170
+   * - range
+     - 3 draws at fast_hot
+     - 166
+     - 181
+   * - start, sense
+     - 3 corners each
+     - 75
+     - 59
+   * - logic, flow (run time)
+     - 1 each
+     - 185
+     - 159
+   * - fault ``step_diode_five_units`` (model)
+     - 3 corners, one after another
+     - 1,539
+     - 686
+   * - the other five faults (run time)
+     - 9
+     - 247
+     - 277
+   * - core configuration, core bench
+     - 3 corners
+     - 74
+     - 156
+   * - sum of the rows
+     - 87
+     - 13,179
+     - 7,364
+   * - whole CI (CPU from the shell)
+     -
+     - 12,109
+     - 7,284
+
+The rows leave out signoff itself, the start-up of each ngspice run, DRC, LVS and extraction,
+the build, the tests and the install, and yet they sum to more than the CPU of the whole CI in
+both runs, because some of their runs shared a core. In the 2-core run the core bench ran beside
+the main configuration's first runs, so its elapsed time is about twice its CPU, and the faults
+other than the model's ran six at a time on the 2 cores.
+
+Budget for the next changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The changes planned next add the CPU below, estimated from the plan's figures and from the
+benches as they run now. The largest term, every bench on extracted blocks, was 600 s to 870 s
+of the plan's estimate at 8,700 s of CPU, and is scaled here to the present benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Addition
+     - Basis
+     - CPU (s)
+   * - Recalibration on the wake bench at 3 corners
+     - about a third of a wake-up a corner
+     - 250
+   * - Its logic fault, aimed at the logic bench's recalibration cases
+     - logic bench
+     - 35
+   * - ft_out and ft_step drawn, with a configuration each
+     - the core configuration
+     - 180
+   * - Every bench with extracted blocks in place of schematics
+     - scaled from the plan's 600 s to 870 s
+     - 450 to 650
+   * - Drift over three draws at fast_hot
+     - drift bench
+     - 300
+   * - Model delay law at three overdrives
+     - model delay deck
+     - 60
+   * - Input-referred noise at three corners
+     - one ``.noise`` a corner
+     - 60
+   * - ft_bias, ft_dac and ft_sense, a configuration each
+     - the core configuration
+     - 270
+   * - The macro's configuration with the residual at typical and slow_cold
+     - residual bench, drawn checks
+     - 300
+   * - The top through the OpenROAD flow, and the gate-level logic bench
+     - flow and logic benches
+     - 210
+   * - Sum
+     -
+     - 2,100 to 2,300
+
+The whole CI took 6,805 s, 7,284 s and 7,480 s of CPU in three runs of the same benches (1d2db13
+on 8 cores, afbc6a6 on 2 cores, 28eac29 on 8 cores), because eight simulations at once slow each
+other down. With the additions that gives 8,900 s to 9,800 s, so the next changes fit the
+9,000 core-seconds only at the low end of both spreads, and must carry cuts of their own. The largest left are the model fault, which reruns the
+whole model bench at every corner one after another (686 s of CPU and some 500 s of wall time
+on 8 cores), and the offset bench, where six output edges a draw, some 1,350 solver iterations
+each, are most of its 44 s a draw.
+
+Two cores and eight
+~~~~~~~~~~~~~~~~~~~
+
+``bash .ci/run`` in a fresh clone of afbc6a6, held to two cores (``taskset -c 0,1``, where
+``nproc`` gives 2), took 4,041 s (67 minutes) and 7,284 s of CPU, against 5,768 s (96 minutes) at
+81ce3df (design review, finding 27). Its main configuration took 4,018 s wall, 3,255 s of it the spec group and 762 s the
+faults, and the core configuration 129 s beside it. The verdicts were the same as on 8 cores.
+The CI run of 28eac29 on 8 cores took 1,521 s and 7,480 s of CPU, with 941 s for the
+spec group and 549 s for the faults, most of which is the model fault's three runs one
+after another. The figures of both runs agree with the CI run of 81ce3df except where the notes
+above say why: the residual draws, the inject bench's -8 mV residual (0.20942 mV to 0.22035 mV),
+the marginal residual at slow_cold (0.7578 mV to 0.7729 mV), the longest wake-up (34.001 us to
+34.002 us), and the fourth or fifth digit of the range at code -15, the hysteresis and the
+smallest step at slow_cold.

@@ -459,4 +459,49 @@ yet and stays on the pending list.
      - Each change carries its CPU cost in the design notes. The ten-draw drift, the sweep and
        the crossings are make targets with records. The start is a circuit change, not a longer
        settle.
-     - CI wall time and the CPU of each configuration, printed by every CI run. The CI run of a468de0 took 2,288 s on 8 cores, over the aim: the main configuration's ``signoff run`` took 2,235 s wall and 11,490 s of CPU (1,497 s for the spec group and 738 s for the faults), against 1,446 s and 8,715 s at 688f573 (design notes, CI time after the start, the guard and the new loads). The overrun is listed as pending.
+     - CI wall time and the CPU of each configuration, printed by every CI run. The CI run of a468de0 took 2,288 s on 8 cores, over the aim: the main configuration's ``signoff run`` took 2,235 s wall and 11,490 s of CPU (1,497 s for the spec group and 738 s for the faults), against 1,446 s and 8,715 s at 688f573 (design notes, CI time after the start, the guard and the new loads). CI now also prints its whole CPU time and each run's CPU, and is back within its aim (finding 27).
+
+Review of the second release
+----------------------------
+
+The release at 81ce3df met every row of the main configuration on the extracted core. Findings
+26 to 31 came from a reviewer who had no part in the changes and read the specification, the
+plan and the diff from 92eda21, and from reading the CI run's logs and records. Findings 32 to
+37 came from the review of the plan's next changes. The two below, on CI time, are built. The
+others belong to changes that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 27
+     - CI was over its aim on 8 cores and near the hard limit on a 2-core machine. In a fresh
+       clone it took 2,078 s on 8 cores with about 11,500 s of CPU in the main configuration,
+       and 5,768 s (96 minutes) held to 2 cores, against CI's 120-minute limit, before the next
+       changes add 1,100 s to 1,400 s of CPU.
+     - major
+     - A budget of at most 9,000 core-seconds for the whole CI. The bench harness drives the
+       logic's clock pin without a kit buffer, the benches with the logic keep the truncation
+       error factor of the other benches, and the offset, trim, drift and delay benches
+       simulate only around their trip points. The configurations run side by side. CI prints
+       its wall and CPU time and the CPU of every run.
+     - ``bash .ci/run`` prints its wall time, its CPU time and the time of every simulation. The
+       CI run of 28eac29 in a fresh clone took 1,521 s on 8 cores and 7,480 s of CPU, and the CI run
+       of afbc6a6 held to 2 cores took 4,041 s (67 minutes) and 7,284 s of CPU, both with every
+       row, corner, draw and fault of before (design notes, CI time on two cores).
+   * - 33
+     - The 9,000 core-second budget did not close with the planned additions: about 11,500 s in
+       the main configuration at 81ce3df, and 2,500 s to 3,000 s more from the recalibration,
+       five more drawn blocks, the drift draws at fast_hot, the model's delay row, six new
+       configurations and a gate-level bench.
+     - major
+     - A table of each bench's and configuration's CPU, with the planned additions sized in it,
+       written before that work, and the cuts of finding 27.
+     - The table of each bench's CPU and the budget for the next changes in the design notes (CI
+       time on two cores). The next changes as estimated bring CI to 8,900 s to 9,800 s of CPU,
+       so they fit only at the low end and must carry cuts of their own.

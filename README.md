@@ -28,12 +28,15 @@ co-simulated in ngspice through Verilator.
 
 The tables are `build/signoff/fieldtrim/spec/table.md` and
 `build/signoff/fieldtrim_core/spec/table.md` from `bash .ci/run` in a fresh clone of commit
-a468de0 on 2026-12-26 (8 cores, CI 2,288 s; `signoff run` of the main configuration 2,235 s wall
-and 11,490 s of CPU, of the core configuration 28 s). The main configuration's verdict was
-`SIGNOFF PASS`: every row is met, and its six planted faults were each caught by their rows. The
-core configuration's verdict was `SIGNOFF OPEN`, because its delay row waits for a drawn output
-stage and is on the pending list. CI took longer than its 30-minute aim (design notes, CI time
-after the start, the guard and the new loads).
+28eac29 on 2026-12-26 (8 cores, CI 1,521 s wall and 7,480 s of CPU; `signoff run` of the main
+configuration 1,491 s wall, of the core configuration 57 s beside it). The main
+configuration's verdict was `SIGNOFF PASS`: every row is met, and its six planted faults were each
+caught by their rows. The core configuration's verdict was `SIGNOFF OPEN`, because its delay row
+waits for a drawn output stage and is on the pending list. The same CI held to 2 cores took
+4,041 s (67 minutes) and 7,284 s of CPU at afbc6a6. CI prints its wall and CPU time and the time
+of every simulation (design notes, CI time on two cores). The residual rows' three draws a
+corner are not those of earlier CI runs, because a seed's draw follows the order of the
+netlist's devices and the bench harness no longer holds a clock buffer.
 
 Every bench simulates the extracted core (1,439 fF of wiring), with the bias, DAC, sense filter,
 step bias and output stage as schematics with junction areas and estimated wire loads. signoff
@@ -47,16 +50,16 @@ printed and gate nothing.
 |---|---|---|---|---|---|---|---|
 | Alarm decides both sides of the threshold after wake-up calibration, typical corner | at least 1 | 1 | pass | typical | 1 | 1 | met on the schematic |
 | Alarm decides both sides of the threshold after wake-up calibration | at least 1 | 1 | pass | typical | 1 | 1 | met on the schematic |
-| Residual input offset after trim, slow ramp, three mismatch draws | at most 1.5 | 0.77708 | mV | slow_cold sample 3 | 0.0074509 | 0.77708 | met on the schematic |
-| Residual input offset after trim at typical (stretch) | at most 0.75 | 0.52703 | mV | typical sample 3 | 0.037182 | 0.52703 | met on the schematic (stretch) |
+| Residual input offset after trim, slow ramp, three mismatch draws | at most 1.5 | 0.64385 | mV | slow_cold sample 3 | 0.027552 | 0.64385 | met on the schematic |
+| Residual input offset after trim at typical (stretch) | at most 0.75 | 0.33377 | mV | typical sample 1 | 0.092993 | 0.33377 | met on the schematic (stretch) |
 | Residual offset with +8 mV injected, corrected by calibration | at most 1.5 | 0.73414 | mV | slow_cold | 0.73414 | 0.73414 | met on the schematic |
-| Residual offset with -8 mV injected, corrected by calibration | at most 1.5 | 0.20942 | mV | slow_cold | 0.20942 | 0.20942 | met on the schematic |
+| Residual offset with -8 mV injected, corrected by calibration | at most 1.5 | 0.22035 | mV | slow_cold | 0.22035 | 0.22035 | met on the schematic |
 | Propagation delay, 10 mV overdrive step, 20 fF load, extracted core | at most 300 | 78.282 | ns | typical | 72.591 | 78.282 | met on the schematic |
-| Power-down release to calibration done and a correct decision | at most 60 | 34.001 | us | fast_hot | 31.002 | 34.001 | met on the schematic |
+| Power-down release to calibration done and a correct decision | at most 60 | 34.002 | us | fast_hot | 31.002 | 34.002 | met on the schematic |
 | Supply current enabled, photodiode current excluded | at most 60 | 30.61 | uA | typical | 30.61 | 30.61 | met on the schematic |
 | Analog power-down current | at most 200 | 67.767 | nA | fast_hot | 67.767 | 67.767 | met on the schematic |
 | Offset correction at code +15 | at least 20 | 22.416 | mV | fast_hot | 22.416 | 27.614 | met on the schematic |
-| Offset correction at code -15 | at least 20 | 22.421 | mV | fast_hot | 22.421 | 27.795 | met on the schematic |
+| Offset correction at code -15 | at least 20 | 22.422 | mV | fast_hot | 22.422 | 27.795 | met on the schematic |
 | Model trim code against the transistors, same corner and injected offset | at most 1 | 0 | codes | typical | 0 | 0 | met on the schematic |
 | Self-checking calibration logic bench around the comparator model | at most 0 | 0 | failures | typical | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | typical | 0 | 0 | met |
@@ -66,11 +69,11 @@ printed and gate nothing.
 | Input offset before trim, sigma of thirty mismatch draws (reported only) | no limit | 1.4671 | mV | typical, sigma of 30 samples | 1.4671 | 1.4671 | measured on the schematic (stretch) |
 | Largest single-code trim step (reported only) | no limit | 1.7187 | mV | typical | 1.5111 | 1.9158 | measured on the schematic (stretch) |
 | Leakage of the calibration logic from the fast Liberty (reported only) | no limit | 203.51 | nW | typical | 203.51 | 203.51 | measured (stretch) |
-| Hysteresis band in trim steps at code 0 | at least 0.8, at most 1.2 | 1.0207 | steps | slow_cold | 1.0195 | 1.0207 | met on the schematic |
+| Hysteresis band in trim steps at code 0 | at least 0.8, at most 1.2 | 1.0206 | steps | slow_cold | 1.0195 | 1.0206 | met on the schematic |
 | Hysteresis band in trim steps at code 0 over mismatch draws | at least 0.8, at most 1.2 | 1.0719 | steps | typical sample 23 | 0.99267 | 1.0719 | met on the schematic |
 | Output flips when the code steps across the 7 to 8 carry with the input inside the band | at most 0 | 0 | flips | typical | 0 | 0 | met on the schematic |
 | Decision delay at one trim step of overdrive, worst edge | at most 800 | 119.04 | ns | fast_hot | 107.89 | 119.04 | met on the schematic |
-| Smallest single-code trim step | at least 1.4 | 1.4884 | mV | fast_hot | 1.4884 | 1.8173 | met on the schematic |
+| Smallest single-code trim step | at least 1.4 | 1.4884 | mV | fast_hot | 1.4884 | 1.8172 | met on the schematic |
 | Largest single-code trim step | at most 2 | 1.9158 | mV | slow_cold | 1.5111 | 1.9158 | met on the schematic |
 | Offset correction at code +15, three mismatch draws | at least 20 | 21.126 | mV | fast_hot sample 3 | 21.126 | 21.552 | met on the schematic |
 | Offset correction at code -15, three mismatch draws | at least 20 | 21.406 | mV | fast_hot sample 3 | 21.406 | 21.603 | met on the schematic |
@@ -82,7 +85,7 @@ printed and gate nothing.
 | Hysteresis band of the fitted model in trim steps | at least 0.8, at most 1.2 | 1.016 | steps | fast_hot | 1.0114 | 1.016 | met on the schematic |
 | 63% time of the sense filter loaded by the core's input (reported only) | no limit | 0.89008 | us | typical | 0.77391 | 1.0168 | measured on the schematic (stretch) |
 | 63% time of the same sense filter with nothing on its output (reported only) | no limit | 0.6953 | us | typical | 0.57943 | 0.82527 | measured on the schematic (stretch) |
-| Residual offset after a wake-up whose code-0 band edge sits at the first decision, both edges | at most 1.5 | 0.7578 | mV | slow_cold | 0.608 | 0.7578 | met on the schematic |
+| Residual offset after a wake-up whose code-0 band edge sits at the first decision, both edges | at most 1.5 | 0.7729 | mV | slow_cold | 0.608 | 0.7729 | met on the schematic |
 | Wrong values after reset, gated clock edges while pd or done is high, short gated clock pulses, and no done after an upset state | at most 0 | 0 | errors | typical | 0 | 0 | met |
 
 The drawn core alone (`signoff/fieldtrim_core.toml`): DRC and LVS pass, the layout fault is
@@ -266,6 +269,7 @@ make sweep       # residual over injected offsets across two steps at fast_hot, 
 make drift-draws # drift row and each draw's own offset drift over ten draws at typical, outside CI
 make datasheet   # datasheet tables and trim plot from build/signoff of a finished signoff run
 make montecarlo  # 2000 drawn offsets through the fitted model and the logic at each corner, outside CI
+make run-times   # simulation and run time of every run of the last signoff run, which CI prints too
 ```
 
 `make crossings` took 50 minutes with two simulations at 3a0fa52, on earlier circuits. Each

@@ -1756,6 +1756,9 @@ another draw. The residual figures therefore changed by more than the cuts' own 
 draws 0.334 mV, 0.093 mV and 0.328 mV at codes 1, 2 and 2, against 0.037 mV, 0.470 mV and 0.527
 mV at codes 0, 0 and 1 before). The benches without the logic keep their draws.
 
+Time by bench
+~~~~~~~~~~~~~
+
 The table gives each bench's time in the CI run of 81ce3df (run time of its folders, with other
 simulations beside it for part of the run) and in the CI run of afbc6a6 held to 2 cores
 (ngspice's time from each log, with two runs on two cores in the spec group). The benches that
@@ -1890,13 +1893,13 @@ of the plan's estimate at 8,700 s of CPU, and is scaled here to the present benc
      -
      - 2,100 to 2,300
 
-The whole CI took 6,805 s, 7,284 s and 7,480 s of CPU in three runs of the same benches (1d2db13
-on 8 cores, afbc6a6 on 2 cores, 28eac29 on 8 cores), because eight simulations at once slow each
+The whole CI took 6,805 s, 7,284 s and 7,480 s of CPU in three CI runs with these cuts (1d2db13
+on 8 cores, afbc6a6 on 2 cores, 28eac29 on 8 cores), since eight simulations at once slow each
 other down. With the additions that gives 8,900 s to 9,800 s, so the next changes fit the
-9,000 core-seconds only at the low end of both spreads, and must carry cuts of their own. The largest left are the model fault, which reruns the
-whole model bench at every corner one after another (686 s of CPU and some 500 s of wall time
-on 8 cores), and the offset bench, where six output edges a draw, some 1,350 solver iterations
-each, are most of its 44 s a draw.
+9,000 core-seconds only at the low end of both spreads and must carry cuts of their own. The
+largest items left are the model fault, which reruns the whole model bench at every corner one
+after another (686 s of CPU and some 500 s of wall time on 8 cores), and the offset bench, where
+six output edges a draw, some 1,350 solver iterations each, are most of its 44 s a draw.
 
 Two cores and eight
 ~~~~~~~~~~~~~~~~~~~

@@ -50,11 +50,13 @@ Pins
      - photodiode current, sunk to vss through Rsense
    * - ibias
      - in
-     - bias reference current, sunk by the macro
+     - bias reference current, sunk by the macro. While ``pd`` is high it is clamped to vss, so
+       the reference current still flows unless the reference is switched off with ``pd``
    * - pd
      - in
      - power-down, active high, at least 10 ns. It resets the logic at once, and its release
-       reaches the logic two ``clk`` edges later
+       reaches the logic two ``clk`` edges later. The logic has no power-on reset, so ``pd`` must
+       be high while the supplies come up and be released once they have settled
    * - clk
      - in
      - calibration clock, 1 MHz, gated off inside the logic during power-down and once ``done``
@@ -102,7 +104,12 @@ nearest the limit.
    :end-before: .. wake-up timing tables
 
 The supply current includes the bias reference, which the benches draw from vddd, and excludes the
-photodiode current. The analog power-down current is the vdda current alone.
+photodiode current. The analog power-down current is the vdda current alone and leaves out the
+current of a bias reference left on into ``ibias`` (Pins).
+
+The propagation delay is measured at ``sel`` 0, with ``sense`` stepped through 10 kohm from 10 mV
+beyond the other trip point to 10 mV beyond the one it crosses. Higher taps and steps that start
+farther away are slower.
 
 Every row is met in that run. The band centre of a kept code across the temperature range stays
 within 0.85 mV over the three mismatch draws at typical, now that the loads carry a third of the

@@ -505,3 +505,24 @@ others belong to changes that are not built yet.
      - The table of each bench's CPU and the budget for the next changes in the design notes (CI
        time on two cores). The next changes as estimated bring CI to 8,900 s to 9,800 s of CPU,
        so they fit only at the low end and must carry cuts of their own.
+
+Review of the datasheet
+-----------------------
+
+The datasheet and README were read against the logic, ft_bias and the delay bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - Documents omitted that pd must be high at power-up and that ibias is clamped in
+       power-down, and named neither tap nor step start of the delay.
+     - minor
+     - Pin rows and a delay sentence, datasheet and README.
+     - None; documents only.

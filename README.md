@@ -88,6 +88,10 @@ printed and gate nothing.
 | Residual offset after a wake-up whose code-0 band edge sits at the first decision, both edges | at most 1.5 | 0.7729 | mV | slow_cold | 0.608 | 0.7729 | met on the schematic |
 | Wrong values after reset, gated clock edges while pd or done is high, short gated clock pulses, and no done after an upset state | at most 0 | 0 | errors | typical | 0 | 0 | met |
 
+The propagation delay row is measured at `sel` 0, with `sense` stepped through 10 kohm from 10 mV
+beyond the other trip point to 10 mV beyond the one it crosses. Higher taps and steps that start
+farther away are slower.
+
 The drawn core alone (`signoff/fieldtrim_core.toml`): DRC and LVS pass, the layout fault is
 caught by LVS, and `ft_core.area_um2` is 32,917.
 
@@ -243,8 +247,8 @@ no unit mismatch and no noise, so it shows the logic and the trim law, not those
 |---|---|---|
 | vdda, vddd, vss | supply | 1.08 V to 1.32 V |
 | ipd | in | photodiode current, 10 uA to 35 uA (sense level 100 mV to 350 mV) |
-| ibias | in | 2 uA bias reference, sunk by the macro |
-| pd | in | power-down, active high. It resets the logic at once, and its release reaches the logic two clock edges later |
+| ibias | in | 2 uA bias reference, sunk by the macro. While `pd` is high it is clamped to vss, so the reference current still flows unless the reference is switched off with `pd` |
+| pd | in | power-down, active high. It resets the logic at once, and its release reaches the logic two clock edges later. The logic has no power-on reset, so `pd` must be high while the supplies come up and be released once they have settled |
 | clk | in | 1 MHz calibration clock, gated off inside the logic once `done` is high |
 | sel[3:0] | in | threshold tap, static |
 | out | out | high while the sensed level is above the threshold |
